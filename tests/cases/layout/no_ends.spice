@@ -1,0 +1,2 @@
+.subckt cell A Y VDD VSS
+XM1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1

@@ -1,0 +1,4 @@
+# four-micron load fingers, too tall for the slice
+route = "klayout.db"
+reason = "test case"
+rows = [["XM3"], ["XM1", "XM2"], ["XM4", "XM5"]]

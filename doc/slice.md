@@ -1,0 +1,33 @@
+# The ubrix slice
+
+Every ubrix cell is a slice on our site `ubx_cml`, 0.48 um wide and 10.08 um (24 tracks of 0.42 um) tall. Slices abut left to right in a row and rows alternate orientation, so two rows share a rail. The numbers live in `ubrix/template.py` and every generator reads them from there.
+
+## Floorplan
+
+| Item | Layer | Position |
+|---|---|---|
+| VSS rail | Metal1 | 0.44 um wide, centred on the bottom edge |
+| VDD rail | Metal1 | 0.44 um wide, centred on the top edge |
+| ptap1 strip | Activ, pSD | 0.30 um under the VSS rail, 0.24 um in from each side, contacts on site centres |
+| ntap1 strip | Activ in NWell | 0.30 um under the VDD rail, 0.24 um in from each side, contacts on site centres |
+| VBN | Metal3 | track 2 (0.84 um), full width |
+| VBP | Metal3 | track 22 (9.24 um), full width |
+| NWell | NWell | from track 16 (6.72 um) to 0.39 um past the top edge, full width |
+| pSD band | pSD | from 6.72 um to 9.88 um, full width; also 0.30 um either side of the bottom edge |
+| Signal pins | Metal2 | 0.20 um wide, 0.84 um long, on site-centre tracks, true and complement adjacent |
+
+NMOS rows sit below 6.41 um and PMOS rows above 7.03 um, so that the wells and implants are the same in every slice and meet at abutment. The tap contacts sit on site centres, so a rail shared by two rows gets identical contacts from either side.
+
+## Height
+
+The plan started at 18 tracks (7.56 um, twice the kit's `CoreSite`). With 1 um fingers `ubx_buf` fitted in it, but the sizing at both corners asked for 2 um fingers: a tail of 24 um at 0.5 um length in 12 fingers (the 6-finger tail entered triode at the slow corner), a 6 um pair in 3 fingers and 4 um loads in 2 fingers. The row drawer then reported that the three rows need 2.16 um more than 7.56 um, that is 9.72 um. We took the next whole number of tracks that leaves the fixed NWell edge on a track with room for the PMOS row, 24 tracks. Later slices keep this height.
+
+## Rows and channels
+
+A cell's plan (`cells/NAME.toml`) lists its device rows from the bottom. Each row is one Activ strip whose devices share diffusions where their nets allow. Every diffusion is strapped on Metal1 to the rail or to a Metal1 bus in the channel above or below its row, and every gate net has one bar of GatPoly under its fingers with a contact under a diffusion that leaves upwards. The distances come from the kit's rule table (`sg13g2_tech_default.json`).
+
+| Layer | Use inside the slice |
+|---|---|
+| Metal1 | straps, buses, gate pads, rails |
+| Metal2 | pins and their jogs, bias stubs |
+| Metal3 | VBN and VBP only |

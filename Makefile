@@ -7,7 +7,7 @@ CDL := build/cdl/ubrix.cdl
 
 LAYOUT_SRC := $(wildcard ubrix/*.py ubrix/layout/*.py ubrix/tech/*.py)
 
-.PHONY: all gds lef cdl views test unit signoff clean
+.PHONY: all gds lef cdl views review test unit signoff clean
 
 all: gds lef cdl
 
@@ -31,6 +31,10 @@ $(CDL): $(CELLS:%=cells/%.spice) ubrix/views/cdl.py ubrix/netlist.py
 views: all
 	cp build/lef/*.lef lef/
 	cp $(CDL) cdl/
+
+# REVIEW CASES (schematic decks, results in doc/design_review.rst)
+review:
+	$(PYTHON) -m ubrix.char.runner benches/review/*.sp
 
 # TESTS
 test: unit signoff

@@ -101,3 +101,16 @@ def test_lef_of_the_built_cell_names_every_port(buf, tmp_path):
     for port in read_subckt("cells/ubx_buf.spice").ports:
         assert f"  PIN {port}\n" in text
     assert f"SITE {template.SITE_NAME} ;" in text
+
+
+@pytest.mark.parametrize("name, message", [
+    ("inv", "crosses rows"),
+    ("xor2", "separate groups"),
+    ("lat_st", "also a diffusion net"),
+    ("twotrack", "crosses the Y_N bus"),
+    ("shared_contact", "no diffusion beside its fingers"),
+])
+def test_wiring_the_drawer_cannot_do_is_refused(rules, name, message):
+    plan = read_plan(f"{CASES}/{name}.toml")
+    with pytest.raises(LayoutError, match=message):
+        CellLayout(name, f"{CASES}/{name}.spice", plan, rules).build()

@@ -5,10 +5,12 @@ DBU = 0.001  # layout database unit
 # GRID
 TRACK = 0.42  # horizontal tracks, Metal1 and Metal3
 SITE = 0.48  # site width and vertical Metal2 tracks
-# 18 tracks held ubx_buf with 1 um fingers, but its sized tail (12 fingers of 2 um at L = 0.5 um)
-# and 2 um pair and load fingers need 9.72 um in three rows, so the slice has 24 tracks
-TRACKS = 24
-HEIGHT = round(TRACKS * TRACK, 6)  # 10.08
+# 18 tracks held ubx_buf only with 1 um fingers. Its sized devices (a 12-finger tail of 2 um at
+# L = 0.5 um, 2 um pair and load fingers) need 9.72 um in three rows, and the stacked latch needs
+# four rows of 2 um fingers under the NWell edge, because 1 um tail fingers carry 6 % less current
+# and its hold swing at the slow corner fell to 256 mV. Four such rows fit in 32 tracks.
+TRACKS = 32
+HEIGHT = round(TRACKS * TRACK, 6)  # 13.44
 SITE_NAME = "ubx_cml"
 GATE_PITCH = 0.51  # lclayout column pitch, the kit's contacted gate pitch
 
@@ -18,15 +20,15 @@ RAILS = {"VSS": 0.0, "VDD": HEIGHT}
 
 # BIAS TRACKS
 BIAS_WIDTH = 0.20  # Metal3
-BIAS_TRACKS = {"VBN": 2, "VBP": 22}  # track index from the VSS edge
+BIAS_TRACKS = {"VBN": 2, "VBP": 30}  # track index from the VSS edge
 
 # SIGNAL PINS
 PIN_WIDTH = 0.20  # Metal2, on vertical tracks at site centres
 PIN_HALF_LENGTH = 0.42
 
 # WELLS, IMPLANT AND TAPS
-NWELL_Y = 16 * TRACK  # NWell and pSD band from here to past the VDD edge, the same in every slice
-PSD_TOP = 9.88  # pSD band top, clear of the ntap strip
+NWELL_Y = 23 * TRACK  # NWell and pSD band from here to past the VDD edge, the same in every slice
+PSD_TOP = 13.24  # pSD band top, clear of the ntap strip
 TAP_WIDTH = 0.30  # Activ strip under each rail, inset from the slice sides by the NWell enclosure
 PSD_TAP = 0.30  # pSD half-height over the ptap strip, shared with the row below
 TAPS = {"ptap1": ("VSS", 0.0), "ntap1": ("VDD", HEIGHT)}  # net and strip centre line

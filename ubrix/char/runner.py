@@ -123,3 +123,18 @@ def run(deck, want=(), worker=None, folder=None, timeout=None):
         detail = "; ".join(errors[:3]) or f"exit status {done.returncode}"
         raise SimulationError(f"ngspice failed in {folder}: {detail}")
     return parse(text, want)
+
+
+def main(argv):
+    for path in argv:
+        name = Path(path).stem
+        values = run(Path(path).read_text(), folder=RUNS / name)
+        print(f"# {path}")
+        for key, value in values.items():
+            print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    import sys
+
+    main(sys.argv[1:])

@@ -3,6 +3,7 @@ import tomllib
 from pathlib import Path
 
 from ubrix import template
+from ubrix.layout.finisher import Finisher
 from ubrix.layout.rows import (Grid, LayoutError, Rect, build_row, choose_contacts, draw_row, gate_pad,
                                nm, strap_ends)
 from ubrix.netlist import read_subckt
@@ -31,9 +32,26 @@ class CellLayout:
         self.plan = plan
         self.grid = Grid(rules)
         self.shapes = []
-        self.pins = {}  # net -> list of Rect on a pin layer
+        self.pins = {}
         self.rows = [build_row([self.subckt.device(d) for d in names], self.grid) for names in plan["rows"]]
         self.height = nm(template.HEIGHT)
+
+    # GATE NETS
+    def check_gates(self):
+        """Gates reach only pins and bias tracks in this drawer, so refuse what it would leave open."""
+        diffusions = {n for row in self.rows for n in row.diffusions}
+        seen = {}
+        for level, row in enumerate(self.rows):
+            for net in dict.fromkeys(row.gates):
+                if net in seen:
+                    raise LayoutError(f"{self.name}: gate {net} is in rows {seen[net]} and {level}; "
+                                      "a gate net that crosses rows is not wired by this drawer")
+                seen[net] = level
+                if net in diffusions:
+                    raise LayoutError(f"{self.name}: gate {net} is also a diffusion net; "
+                                      "a gate tied to a drain is not wired by this drawer")
+                if net not in self.subckt.ports:
+                    raise LayoutError(f"{self.name}: gate {net} is an inner net, which this drawer leaves open")
 
     # STRAP DIRECTIONS
     def assign_straps(self):
@@ -97,10 +115,9 @@ class CellLayout:
         return tracks
 
     # VERTICAL PLACEMENT
-    def place_y(self):
+    def place_y(self, lift=0):
         grid = self.grid
         rail_top = nm(template.RAIL_WIDTH) // 2
-        psd_tap_top = grid.psd_over_ptap + nm(template.TAP_WIDTH) // 2
         self.channels = []
         first = self.rows[0]
         y0 = rail_top + grid.m1_space + grid.pad_bottom
@@ -111,7 +128,7 @@ class CellLayout:
             aligned = nm(template.bias_y(bias[0])) + grid.contact_drop
             if aligned >= y0:
                 y0 = aligned
-        first.y0 = _up5(y0)
+        first.y0 = _up5(y0) + lift
         self.channels.append([])
         for level in range(1, len(self.rows)):
             lower, upper = self.rows[level - 1], self.rows[level]
@@ -127,12 +144,18 @@ class CellLayout:
             y0 = max(y0, lower.top + grid.endcap + grid.poly_space + grid.bar_bottom)
             if lower.kind == "n" and upper.kind == "p":
                 y0 = max(y0, nm(template.NWELL_Y) + max(grid.nwell_over_pactiv, grid.psd_over_pgate))
-                if lower.top > nm(template.NWELL_Y) - max(grid.nwell_to_nactiv, grid.psd_to_ngate):
-                    raise LayoutError(f"{self.name}: NMOS row {level - 1} reaches into the NWell band")
             elif lower.kind != upper.kind:
                 raise LayoutError("a PMOS row below an NMOS row is not supported by the slice")
             upper.y0 = _up5(y0)
             self.channels.append(buses)
+        nmos = [row for row in self.rows if row.kind == "n"]
+        if nmos:
+            slack = nm(template.NWELL_Y) - max(grid.nwell_to_nactiv, grid.psd_to_ngate) - nmos[-1].top
+            if slack < 0:
+                raise LayoutError(f"{self.name}: NMOS rows reach {-slack / 1000:.3f} um into the NWell band")
+            if slack >= 5 and not lift:
+                # NMOS rows are pushed up against the NWell edge to keep the output straps short
+                return self.place_y(lift=slack // 5 * 5)
         last = self.rows[-1]
         ntap_bottom = self.height - nm(template.TAP_WIDTH) // 2
         limits = [self.height - rail_top - grid.m1_space - (strap_ends(last, grid)[1] - last.y0) + last.width]
@@ -151,7 +174,6 @@ class CellLayout:
             self.shapes.extend(draw_row(row, grid))
 
         # straps out to buses and rails
-        rail_top = nm(template.RAIL_WIDTH) // 2
         for level, row in enumerate(self.rows):
             low, high = strap_ends(row, grid)
             for index, net in enumerate(row.diffusions):
@@ -166,17 +188,16 @@ class CellLayout:
             for y0, y1, track in buses:
                 for start, end, net in track:
                     self.shapes.append(Rect("Metal1", start, y0, end, y1, net))
-        del rail_top
 
-        # bias stubs up or down to the Metal3 tracks
+        finisher = Finisher(self.name, self.width, grid, self.shapes)
         for row in self.rows:
             for net in row.contacts:
                 if net in BIAS:
-                    x, y = gate_pad(row, grid, net)
-                    self._bias_stub(net, x, y)
-
-        self._finish()
-        self._pins()
+                    finisher.bias_stub(net, *gate_pad(row, grid, net))
+        finisher.frame(pmos=any(row.kind == "p" for row in self.rows))
+        ports = [p for p in self.subckt.ports if p not in RAILS and p not in BIAS]
+        finisher.signal_pins({port: self._connection(port) for port in ports})
+        self.pins = finisher.pins
 
     def _bus_y(self, channel, net):
         for y0, y1, track in self.channels[channel]:
@@ -188,62 +209,6 @@ class CellLayout:
         half = self.grid.strap // 2
         self.shapes.append(Rect("Metal1", x - half, y0, x + half, y1, net))
 
-    def _via1(self, x, y, net):
-        half = self.grid.via1 // 2
-        self.shapes.append(Rect("Via1", x - half, y - half, x + half, y + half, net))
-
-    def _via2(self, x, y, net):
-        half = self.grid.via2 // 2
-        self.shapes.append(Rect("Via2", x - half, y - half, x + half, y + half, net))
-
-    def _bias_stub(self, net, x, y):
-        grid = self.grid
-        track = nm(template.bias_y(net))
-        self._via1(x, y, net)
-        self._via2(x, track, net)
-        reach = grid.via1 // 2 + grid.m2_end
-        low, high = min(y, track) - reach, max(y, track) + reach
-        least = -(-grid.m2_area // grid.m2_line)
-        if high - low < least:
-            grow = (least - (high - low) + 9) // 10 * 5
-            low, high = low - grow, high + grow
-        half = grid.m2_line // 2
-        self.shapes.append(Rect("Metal2", x - half, low, x + half, high, net))
-
-    # RAILS, TAPS, WELLS, BIAS TRACKS
-    def _finish(self):
-        grid = self.grid
-        width, height = self.width, self.height
-        rail = nm(template.RAIL_WIDTH) // 2
-        tap = nm(template.TAP_WIDTH) // 2
-        inset = grid.nwell_over_ntap
-        for net, y in template.TAPS.values():
-            y = nm(y)
-            shape = Rect("Metal1", 0, y - rail, width, y + rail, net)
-            self.shapes.append(shape)
-            self.pins[net] = [shape]
-            self.shapes.append(Rect("Activ", inset, y - tap, width - inset, y + tap, net))
-            # tap contacts sit on site centres, so that a shared rail gets the same contacts from either row
-            for site in range(width // nm(template.SITE)):
-                x = nm(template.pin_track_x(site))
-                if x - grid.cont // 2 - grid.cont_in_activ < inset or x + grid.cont // 2 + grid.cont_in_activ > width - inset:
-                    continue
-                self.shapes.append(Rect("Cont", x - grid.cont // 2, y - grid.cont // 2, x + grid.cont // 2,
-                                        y + grid.cont // 2, net))
-        self.shapes.append(Rect("pSD", 0, -nm(template.PSD_TAP), width, nm(template.PSD_TAP)))
-        if any(row.kind == "p" for row in self.rows):
-            self.shapes.append(Rect("NWell", 0, nm(template.NWELL_Y), width, height + tap + inset))
-            self.shapes.append(Rect("pSD", 0, nm(template.NWELL_Y), width, nm(template.PSD_TOP)))
-
-        for net in BIAS:
-            y = nm(template.bias_y(net))
-            half = nm(template.BIAS_WIDTH) // 2
-            line = Rect("Metal3", 0, y - half, width, y + half, net)
-            self.shapes.append(line)
-            self.pins[net] = [line]
-        self.shapes.append(Rect("prBoundary", 0, 0, width, height))
-
-    # SIGNAL PINS ON METAL2
     def _connection(self, net):
         for row in self.rows:
             if net in row.contacts:
@@ -256,72 +221,36 @@ class CellLayout:
                         return ("bus", start, end, (y0 + y1) // 2)
         raise LayoutError(f"port {net} reaches no gate pad or bus")
 
-    def _pin_shapes(self, net, connection, track_x):
-        grid = self.grid
-        kind, start, end, y = connection
-        margin = grid.via1 // 2 + grid.via1_end
-        via_x = start if kind == "pad" else min(max(track_x, start + margin), end - margin)
-        half = grid.m2_line // 2
-        reach = grid.via1 // 2 + grid.m2_end
-        pin_half = nm(template.PIN_WIDTH) // 2
-        if via_x <= track_x:
-            jog = Rect("Metal2", via_x - reach, y - half, max(via_x + reach, track_x + pin_half), y + half, net)
-        else:
-            jog = Rect("Metal2", min(via_x - reach, track_x - pin_half), y - half, via_x + reach, y + half, net)
-        shapes = [jog]
-        length = nm(template.PIN_HALF_LENGTH)
-        shapes.append(Rect("Metal2", track_x - pin_half, y - length, track_x + pin_half, y + length, net))
-        return via_x, y, shapes
-
-    def _fits(self, shapes, placed):
-        for shape in shapes:
-            if shape.x0 < self.grid.m2_space // 2 or shape.x1 > self.width - self.grid.m2_space // 2:
-                return False
-            for other in placed:
-                if other.net != shape.net and other.gap(shape) < self.grid.m2_space:
-                    return False
-        return True
-
-    def _pins(self):
-        ports = [p for p in self.subckt.ports if p not in RAILS and p not in BIAS]
-        pairs = []
-        for port in ports:
-            if port.endswith("_N"):
+    def check_crossings(self):
+        """A strap that runs to a farther bus track must not cross a nearer bus of another net."""
+        half = self.grid.strap // 2
+        for channel, buses in enumerate(self.channels):
+            if len(buses) < 2:
                 continue
-            if port + "_N" not in ports:
-                raise LayoutError(f"port {port} has no complement")
-            pairs.append((port, port + "_N"))
-        sites = self.width // nm(template.SITE)
-        placed = [s for s in self.shapes if s.layer == "Metal2"]
-        for true, complement in pairs:
-            connections = {net: self._connection(net) for net in (true, complement)}
-            best = None
-            for track in range(sites - 1):
-                for order in ((true, complement), (complement, true)):
-                    trial, cost = [], 0
-                    vias = []
-                    for offset, net in enumerate(order):
-                        x = nm(template.pin_track_x(track + offset))
-                        via_x, via_y, shapes = self._pin_shapes(net, connections[net], x)
-                        cost += abs(via_x - x)
-                        trial.extend(shapes)
-                        vias.append((via_x, via_y, net))
-                    if self._fits(trial, placed + []) and self._fits(trial[2:], trial[:2]) and (best is None or cost < best[0]):
-                        best = (cost, trial, vias)
-            if best is None:
-                raise LayoutError(f"{self.name}: no pair of adjacent Metal2 tracks for {true} and {complement}")
-            _, trial, vias = best
-            for via_x, via_y, net in vias:
-                self._via1(via_x, via_y, net)
-            self.shapes.extend(trial)
-            placed.extend(trial)
-            for shape in trial:
-                self.pins.setdefault(shape.net, []).append(shape)
+            for side, row_index in (("up", channel - 1), ("down", channel)):
+                if not 0 <= row_index < len(self.rows):
+                    continue
+                row = self.rows[row_index]
+                for index, net in enumerate(row.diffusions):
+                    if row.straps[index] != side or net in RAILS:
+                        continue
+                    x = row.diffusion_x(self.grid, index)
+                    order = range(len(buses)) if side == "up" else range(len(buses) - 1, -1, -1)
+                    for k in order:
+                        track = buses[k][2]
+                        if any(n == net for _, _, n in track):
+                            break
+                        for start, end, other in track:
+                            if start - half < x < end + half:
+                                raise LayoutError(f"{self.name}: the {net} strap crosses the {other} bus "
+                                                  f"in channel {channel}; two-track channels are not wired yet")
 
     def build(self):
+        self.check_gates()
         self.assign_straps()
         self.place_x()
         self.place_y()
+        self.check_crossings()
         self.draw()
         return self
 

@@ -258,20 +258,24 @@ def strap_ends(row, grid):
 
 def choose_contacts(row):
     """Put each gate net's contact under a diffusion whose strap leaves upwards, so the space below is free."""
+    taken = set()
     for net in dict.fromkeys(row.gates):
         indices = [i for i, gate in enumerate(row.gates) if gate == net]
+        if indices != list(range(indices[0], indices[-1] + 1)):
+            raise LayoutError(f"gate {net} has fingers in separate groups of its row, which one bar cannot join")
         candidates = []
         for diffusion in range(indices[0], indices[-1] + 2):
-            if row.straps.get(diffusion) == "up":
+            if row.straps.get(diffusion) == "up" and diffusion not in taken:
                 candidates.append(diffusion)
         if not candidates:
             raise LayoutError(f"gate {net}: no diffusion beside its fingers leaves upwards, so its contact has no room")
         if net in template.BIAS_TRACKS:
             # bias stubs rise through the slice, so keep them at the row's end, clear of the pin tracks
             row.contacts[net] = candidates[0]
-            continue
-        middle = (indices[0] + indices[-1] + 1) / 2
-        row.contacts[net] = min(candidates, key=lambda d: (abs(d - middle), d))
+        else:
+            middle = (indices[0] + indices[-1] + 1) / 2
+            row.contacts[net] = min(candidates, key=lambda d: (abs(d - middle), d))
+        taken.add(row.contacts[net])
 
 
 def edge_grid(value, step=template.SITE):

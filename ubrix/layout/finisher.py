@@ -1,0 +1,139 @@
+from ubrix import template
+from ubrix.layout.rows import LayoutError, Rect, nm
+
+
+class Finisher:
+    """Slice frame and pins around a cell's devices: rails, taps, wells, pSD, bias tracks, Metal2 pins."""
+
+    def __init__(self, name, width, grid, shapes):
+        template.check_width(width / 1000)
+        self.name = name
+        self.width = width
+        self.height = nm(template.HEIGHT)
+        self.grid = grid
+        self.shapes = shapes
+        self.pins = {}  # net -> Rects on a pin layer, labelled on the first
+
+    def via1(self, x, y, net):
+        half = self.grid.via1 // 2
+        self.shapes.append(Rect("Via1", x - half, y - half, x + half, y + half, net))
+
+    def via2(self, x, y, net):
+        half = self.grid.via2 // 2
+        self.shapes.append(Rect("Via2", x - half, y - half, x + half, y + half, net))
+
+    # BIAS STUBS
+    def bias_stub(self, net, x, y):
+        """Metal2 from a gate pad at (x, y) to the net's Metal3 track."""
+        grid = self.grid
+        track = nm(template.bias_y(net))
+        self.via1(x, y, net)
+        self.via2(x, track, net)
+        reach = grid.via1 // 2 + grid.m2_end
+        low, high = min(y, track) - reach, max(y, track) + reach
+        least = -(-grid.m2_area // grid.m2_line)
+        if high - low < least:
+            grow = (least - (high - low) + 9) // 10 * 5
+            low, high = low - grow, high + grow
+        half = grid.m2_line // 2
+        self.shapes.append(Rect("Metal2", x - half, low, x + half, high, net))
+
+    # RAILS, TAPS, WELLS, BIAS TRACKS
+    def frame(self, pmos):
+        grid = self.grid
+        width, height = self.width, self.height
+        rail = nm(template.RAIL_WIDTH) // 2
+        tap = nm(template.TAP_WIDTH) // 2
+        inset = grid.nwell_over_ntap
+        for net, y in template.TAPS.values():
+            y = nm(y)
+            shape = Rect("Metal1", 0, y - rail, width, y + rail, net)
+            self.shapes.append(shape)
+            self.pins[net] = [shape]
+            self.shapes.append(Rect("Activ", inset, y - tap, width - inset, y + tap, net))
+            # tap contacts sit on site centres, so that a shared rail gets the same contacts from either row
+            for site in range(width // nm(template.SITE)):
+                x = nm(template.pin_track_x(site))
+                half = grid.cont // 2
+                if x - half - grid.cont_in_activ < inset or x + half + grid.cont_in_activ > width - inset:
+                    continue
+                self.shapes.append(Rect("Cont", x - half, y - half, x + half, y + half, net))
+        self.shapes.append(Rect("pSD", 0, -nm(template.PSD_TAP), width, nm(template.PSD_TAP)))
+        if pmos:
+            self.shapes.append(Rect("NWell", 0, nm(template.NWELL_Y), width, height + tap + inset))
+            self.shapes.append(Rect("pSD", 0, nm(template.NWELL_Y), width, nm(template.PSD_TOP)))
+
+        for net in template.BIAS_TRACKS:
+            y = nm(template.bias_y(net))
+            half = nm(template.BIAS_WIDTH) // 2
+            line = Rect("Metal3", 0, y - half, width, y + half, net)
+            self.shapes.append(line)
+            self.pins[net] = [line]
+        self.shapes.append(Rect("prBoundary", 0, 0, width, height))
+
+    # SIGNAL PINS ON METAL2
+    def _pin_shapes(self, net, connection, track_x):
+        grid = self.grid
+        kind, start, end, y = connection
+        margin = grid.via1 // 2 + grid.via1_end
+        via_x = start if kind == "pad" else min(max(track_x, start + margin), end - margin)
+        half = grid.m2_line // 2
+        reach = grid.via1 // 2 + grid.m2_end
+        pin_half = nm(template.PIN_WIDTH) // 2
+        if via_x <= track_x:
+            jog = Rect("Metal2", via_x - reach, y - half, max(via_x + reach, track_x + pin_half), y + half, net)
+        else:
+            jog = Rect("Metal2", min(via_x - reach, track_x - pin_half), y - half, via_x + reach, y + half, net)
+        length = nm(template.PIN_HALF_LENGTH)
+        pin = Rect("Metal2", track_x - pin_half, y - length, track_x + pin_half, y + length, net)
+        return via_x, y, [jog, pin]
+
+    def _fits(self, shapes, placed):
+        edge = self.grid.m2_space // 2
+        for shape in shapes:
+            if shape.x0 < edge or shape.x1 > self.width - edge:
+                return False
+            for other in placed:
+                if other.net != shape.net and other.gap(shape) < self.grid.m2_space:
+                    return False
+        return True
+
+    def signal_pins(self, connections):
+        """Pins for each true and complement pair on adjacent tracks, with the shortest Metal2 jogs.
+
+        `connections` maps a port to ("pad", x, x, y) for a gate pad or ("bus", x0, x1, y) for a Metal1 bus.
+        """
+        pairs = []
+        for port in connections:
+            if port.endswith("_N"):
+                continue
+            if port + "_N" not in connections:
+                raise LayoutError(f"port {port} has no complement")
+            pairs.append((port, port + "_N"))
+        orphans = [p for p in connections if p.endswith("_N") and p[:-2] not in connections]
+        if orphans:
+            raise LayoutError(f"port {orphans[0]} has no true side")
+        sites = self.width // nm(template.SITE)
+        placed = [s for s in self.shapes if s.layer == "Metal2"]
+        for true, complement in pairs:
+            best = None
+            for track in range(sites - 1):
+                for order in ((true, complement), (complement, true)):
+                    trial, vias, cost = [], [], 0
+                    for offset, net in enumerate(order):
+                        x = nm(template.pin_track_x(track + offset))
+                        via_x, via_y, shapes = self._pin_shapes(net, connections[net], x)
+                        cost += abs(via_x - x)
+                        trial.extend(shapes)
+                        vias.append((via_x, via_y, net))
+                    if self._fits(trial, placed) and self._fits(trial[2:], trial[:2]) and (best is None or cost < best[0]):
+                        best = (cost, trial, vias)
+            if best is None:
+                raise LayoutError(f"{self.name}: no pair of adjacent Metal2 tracks for {true} and {complement}")
+            _, trial, vias = best
+            for via_x, via_y, net in vias:
+                self.via1(via_x, via_y, net)
+            self.shapes.extend(trial)
+            placed.extend(trial)
+            for shape in trial:
+                self.pins.setdefault(shape.net, []).append(shape)

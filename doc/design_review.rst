@@ -1,12 +1,12 @@
 Design review
 =============
 
-This table carries every fault found in reviews of the plan and of the design. Each row gives the failing case, its severity, the fix (or why there is none) and the test or run that covers it. Where the covering part is not built yet, the row names the cell or step that will carry it, and ``signoff/pending`` holds the item.
+This table carries every fault found in reviews of the architecture ("ubrix architecture") and of the design. Each row gives the failing case, its severity, the fix (or why there is none) and the test or run that covers it. Where the covering part is not built yet, the row names the cell or step that will carry it, and ``signoff/pending`` holds the item.
 
-First review of the plan
-------------------------
+First review of the architecture
+--------------------------------
 
-Three reviewers read the plan before any design work and ran short schematic simulations of simplified circuits. Their nine faults, R1 to R9, were fixed in the plan.
+Three reviewers read the architecture before any design work and ran short schematic simulations of simplified circuits. Their nine faults, R1 to R9, were fixed in the architecture.
 
 .. list-table::
    :header-rows: 1
@@ -63,10 +63,10 @@ Three reviewers read the plan before any design work and ran short schematic sim
      - The runner writes its own init file with absolute paths under ``$PDK_ROOT/ihp-sg13g2``.
      - ``tests/test_runner.py`` (empty HOME with PDK=sky130A; a missing ``.osdi`` fails with ``KitError``).
 
-Second review of the plan
--------------------------
+Second review of the architecture
+---------------------------------
 
-A second reading of the plan and the specification gave five cases, found by hand calculation. We ran each as a short schematic simulation at the slow corner (``mos_ss``, 1.08 V, 125 C). The decks are in ``benches/review/`` and ``make review`` runs them through ``ubrix.char.runner``. All five held. Q1, Q2 and Q5 held with a larger effect than the review estimated, and Q3 held with a smaller high-side share than estimated but a lower swing.
+A second reading of the architecture and the specification gave five cases, found by calculation with no simulation. We ran each as a short schematic simulation at the slow corner (``mos_ss``, 1.08 V, 125 C). The decks are in ``benches/review/`` and ``make review`` runs them through ``ubrix.char.runner``. All five held. Q1, Q2 and Q5 held with a larger effect than the review estimated, and Q3 held with a smaller high-side share than estimated but a lower swing.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,58 @@ A second reading of the plan and the specification gave five cases, found by han
      - A drive variant that changes only its tail asks its load for another swing. With a load sized for 400 mV at 300 uA (VBP = 0.2 V), a 150 uA tail swings 116 mV, not the 200 mV estimated. A 600 uA tail needs more than the load can pass (387 uA at most, even at Vsd = VDD), so the tail collapses.
      - A drive variant scales its load by whole fingers in the ratio of its tail, and never changes the tail alone. Scaling both gives exactly 400.0 mV in simulation.
      - Not built, since no drive variant exists yet. Pending row ``review:drive_variant_loads``. ``benches/review/case5_drive_variant.sp``.
+
+Review of the first slice
+-------------------------
+
+Building ``ubx_buf`` changed the slice from the architecture: a taller slice, a klayout.db row drawer instead of lclayout, NWell and pSD bands fixed in every slice, and ideal bias sources written as functions of ``vdd``. One reviewer who had no part in that work examined these choices after ``ubx_buf`` was drawn, and before the height was settled. The reviewer built test netlists of the cells to come with the drawer, checked their connectivity with a script of its own, ran short ngspice benches and routed six ``ubx_buf`` instances with OpenROAD. No kit DRC or LVS was run on the new test cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - high
+     - A channel that needs two bus tracks was shorted on Metal1, because straps to the farther bus crossed the nearer one (a latch's Q and Q_N, xor2's Y and Y_N). The drawer reported no error.
+     - The drawer now refuses such a channel with a named error. Wiring two-track channels (Metal2 jumpers) comes with ``ubx_lat_st``, which needs it.
+     - ``tests/test_layout.py`` (``twotrack`` case); LVS in ``signoff`` on every drawn cell.
+   * - S2
+     - high
+     - A gate pad could not reach a diffusion net or another row: cross-coupled gates, a diode-connected mirror and an inverter's input were left open.
+     - The drawer now refuses a gate net that is also a diffusion net, that crosses rows, or that is an inner net. Gate-to-bus wiring through Metal2 comes with the latches and ``ubx_bias``.
+     - ``tests/test_layout.py`` (``lat_st`` and ``inv`` cases).
+   * - S3
+     - high
+     - Two gate nets could take the same contact diffusion (shorted), and a gate net in separate finger groups had its bars stretched across the other net's gates.
+     - A contact diffusion is now used once, and split finger groups are refused.
+     - ``tests/test_layout.py`` (``shared_contact`` and ``xor2`` cases).
+   * - S4
+     - high
+     - A 24-track slice fits the stacked latch only with NMOS fingers of 0.9 um or less. At the slow corner a 1 um-finger tail carries 6.3 % less current, and the hold swing with D opposite falls to 256 mV (335 mV with the tail on 2 um fingers).
+     - The slice is 32 tracks (13.44 um) with the NWell edge on track 23, which holds four rows of 2 um fingers. Every tail keeps 2 um fingers, the bias unit included.
+     - ``benches/review/slice_tail_fingers.sp`` and ``slice_stacked_hold_slow.sp``; the hold bench of ``ubx_lat_st`` on its drawn finger split.
+   * - S5
+     - high
+     - The drawer cannot yet draw an inner VDD diffusion (the shunts of ``ubx_lat_lv``), two independent device groups in one row (``ubx_div2`` and the flip-flops), single-ended ports (``IREF``, ``ISW``, the converters' CMOS pins), rppd resistors or an empty plan (``ubx_fill``), and all PMOS must share one row, length and finger width.
+     - No fix yet. Each capability comes with the first cell that needs it, and each such cell is pending.
+     - The pending rows of those cells.
+   * - S6
+     - medium
+     - The fixture's VBP is 0.096 V at the slow corner. A common-source NMOS output stage has a gain of about 2.3 there, against 16 at 0.5 V, so the replica loop of ``ubx_bias`` loses most of its gain. Q1 pulls the other way: a lower VBP makes the swing less sensitive to tail error.
+     - No change yet. ``ubx_bias`` must choose the load width (4 um now, 5 um would give 0.163 V) together with its output stage, from the loop-gain bench and the Q1 mismatch bench at both corners.
+     - ``bias_swing`` and the ``ubx_bias`` loop bench (pending).
+   * - S7
+     - medium
+     - A bias fixture bisected cell by cell would hide each cell's error against the one real VBP.
+     - One bias pair for the whole library, in the ``[library]`` table of ``signoff/ubrix.toml``, replaced by ``ubx_bias`` before ``ubx_lat_st`` signs off.
+     - ``logic`` on every cell with the shared fixture.
+   * - S8
+     - low
+     - The pins sit on site centres, half a pitch off OpenROAD's default Metal2 tracks. A six-instance routing trial still routed with no violation.
+     - The block flow makes Metal2 and Metal4 tracks with a 0.24 um offset.
+     - ``routed`` on ``ubx_testrow`` (pending).

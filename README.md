@@ -40,6 +40,6 @@ The other cells, the prescaler and the test row are listed in `signoff/pending` 
 
 ## Layout
 
-Each cell has a hand-written schematic `cells/NAME.spice` (the LVS reference) and a layout plan `cells/NAME.toml` that orders its devices into rows. `ubrix/layout/cell.py` draws the rows with klayout.db from the kit's rule values and adds rails, taps, wells, bias tracks and Metal2 pins from `ubrix/template.py`. `ubrix/layout/lclayout_driver.py` is the lclayout route. The plan of each cell names the route that drew it.
+Each cell has a hand-written schematic `cells/NAME.spice` (the LVS reference) and a layout plan `cells/NAME.toml` that orders its devices into rows. `ubrix/layout/cell.py` draws the rows with klayout.db from the kit's rule values and adds rails, taps, wells, bias tracks and Metal2 pins from `ubrix/template.py`. `ubrix/layout/lclayout_driver.py` is the lclayout route. Each cell's layout plan names the route that drew it.
 
 See `doc/slice.md` for the slice and `doc/design_review.rst` for the review table.

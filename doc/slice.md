@@ -1,6 +1,6 @@
 # The ubrix slice
 
-Every ubrix cell is a slice on our site `ubx_cml`, 0.48 um wide and 10.08 um (24 tracks of 0.42 um) tall. Slices abut left to right in a row and rows alternate orientation, so two rows share a rail. The numbers live in `ubrix/template.py` and every generator reads them from there.
+Every ubrix cell is a slice on our site `ubx_cml`, 0.48 um wide and 13.44 um (32 tracks of 0.42 um) tall. Slices abut left to right in a row and rows alternate orientation, so two rows share a rail. The numbers live in `ubrix/template.py` and every generator reads them from there.
 
 ## Floorplan
 
@@ -11,16 +11,20 @@ Every ubrix cell is a slice on our site `ubx_cml`, 0.48 um wide and 10.08 um (24
 | ptap1 strip | Activ, pSD | 0.30 um under the VSS rail, 0.24 um in from each side, contacts on site centres |
 | ntap1 strip | Activ in NWell | 0.30 um under the VDD rail, 0.24 um in from each side, contacts on site centres |
 | VBN | Metal3 | track 2 (0.84 um), full width |
-| VBP | Metal3 | track 22 (9.24 um), full width |
-| NWell | NWell | from track 16 (6.72 um) to 0.39 um past the top edge, full width |
-| pSD band | pSD | from 6.72 um to 9.88 um, full width; also 0.30 um either side of the bottom edge |
+| VBP | Metal3 | track 30 (12.60 um), full width |
+| NWell | NWell | from track 23 (9.66 um) to 0.39 um past the top edge, full width |
+| pSD band | pSD | from 9.66 um to 13.24 um, full width; also 0.30 um either side of the bottom edge |
 | Signal pins | Metal2 | 0.20 um wide, 0.84 um long, on site-centre tracks, true and complement adjacent |
 
-NMOS rows sit below 6.41 um and PMOS rows above 7.03 um, so that the wells and implants are the same in every slice and meet at abutment. The tap contacts sit on site centres, so a rail shared by two rows gets identical contacts from either side.
+NMOS rows sit below 9.35 um and PMOS rows above 9.97 um, so that the wells and implants are the same in every slice and meet at abutment. The tap contacts sit on site centres, so a rail shared by two rows gets identical contacts from either side.
 
 ## Height
 
-The plan started at 18 tracks (7.56 um, twice the kit's `CoreSite`). With 1 um fingers `ubx_buf` fitted in it, but the sizing at both corners asked for 2 um fingers: a tail of 24 um at 0.5 um length in 12 fingers (the 6-finger tail entered triode at the slow corner), a 6 um pair in 3 fingers and 4 um loads in 2 fingers. The row drawer then reported that the three rows need 2.16 um more than 7.56 um, that is 9.72 um. We took the next whole number of tracks that leaves the fixed NWell edge on a track with room for the PMOS row, 24 tracks. Later slices keep this height.
+The architecture ("ubrix architecture", section Slice template) started at 18 tracks (7.56 um, twice the kit's `CoreSite`). With 1 um fingers `ubx_buf` fitted in it, but sizing at both corners asked for 2 um fingers: a tail of 24 um at 0.5 um length in 12 fingers (a 6-finger tail entered triode at the slow corner), a 6 um pair in 3 fingers and 4 um loads in 2 fingers. The row drawer reported that these three rows need 9.72 um.
+
+The height was then set by the stacked latch rather than the buffer. It has four rows (tail, clock pair, data and hold pairs, loads). In a 24-track slice its NMOS fingers would have to be 0.9 um or less. At the slow corner a 24 um tail in 1 um fingers carries 6.3 % less current than in 2 um fingers (`benches/review/slice_tail_fingers.sp`), and a schematic hold bench with D opposite on such a latch gives 256 mV of swing, against 335 mV with the tail on 2 um fingers and 346 mV with 2 um fingers throughout (`benches/review/slice_stacked_hold_slow.sp`; both run by `make review`). Four rows of 2 um fingers fit in 32 tracks (13.44 um), with the NWell edge on track 23. Later slices keep this height.
+
+NMOS rows are pushed up against the NWell edge, so the output straps between the pair and the loads stay short.
 
 ## Rows and channels
 

@@ -18,6 +18,9 @@ def test_values_with_suffixes():
     assert parse_value("130n") == pytest.approx(130e-9)
     assert parse_value("2u") == pytest.approx(2e-6)
     assert parse_value("1meg") == pytest.approx(1e6)
+    assert parse_value("2e-6") == pytest.approx(2e-6)
+    with pytest.raises(NetlistError):
+        parse_value("wide")
 
 
 @pytest.mark.parametrize("name", ["garbled_value", "no_ends", "foreign_model", "missing_w"])

@@ -4,7 +4,7 @@ from pathlib import Path
 
 KIT_MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
-_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class NetlistError(Exception):
@@ -28,6 +28,10 @@ class Device:
         return KIT_MODELS[self.model]
 
     @property
+    def nmos(self):
+        return self.kind == "n"
+
+    @property
     def finger_w(self):
         return self.w / self.ng
 
@@ -46,29 +50,30 @@ class Subckt:
 
 
 def parse_value(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    """A SPICE number with an optional scale suffix, in SI units."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.strip().lower())
     if not match:
-        raise NetlistError(f"cannot read the value '{text}'")
-    number = float(match.group(1))
-    return number * _SCALE[match.group(2)] if match.group(2) else number
+        raise NetlistError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * _SCALE.get(match.group(2), 1.0)
 
 
 def _logical_lines(text):
     lines = []
     for raw in text.splitlines():
-        line = raw.strip()
+        line = raw.split("$")[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
             if not lines:
                 raise NetlistError("continuation line with nothing to continue")
-            lines[-1] += " " + line[1:]
+            lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
     return lines
 
 
 def read_subckt(path, name=None):
+    """Subcircuit `name` (default: the file's stem, or its only subcircuit) of kit MOS devices."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"no netlist at {path}")
@@ -80,25 +85,30 @@ def read_subckt(path, name=None):
         if head == ".subckt":
             if len(words) < 2:
                 raise NetlistError(f"{path}: .subckt without a name")
-            current = Subckt(words[1], words[2:], [])
+            current = Subckt(words[1], [w for w in words[2:] if "=" not in w], [])
         elif head == ".ends":
             if current is None:
                 raise NetlistError(f"{path}: .ends without .subckt")
             found[current.name] = current
             current = None
-        elif current is not None and head.startswith("x"):
+        elif current is not None and head[0] in "xm":
             current.devices.append(_read_device(path, words))
         elif current is not None and not head.startswith("."):
             raise NetlistError(f"{path}: cannot read '{line}'")
     if current is not None:
         raise NetlistError(f"{path}: .subckt {current.name} has no .ends")
-    if not found:
-        raise NetlistError(f"{path}: no subcircuit")
     if name is None:
-        name = path.stem
+        name = path.stem if path.stem in found or len(found) != 1 else next(iter(found))
     if name not in found:
         raise NetlistError(f"{path}: no subcircuit {name}")
-    return found[name]
+    subckt = found[name]
+    if not subckt.devices:
+        raise NetlistError(f"{path}: subcircuit {name} has no devices")
+    names = [d.name for d in subckt.devices]
+    twice = sorted({n for n in names if names.count(n) > 1})
+    if twice:
+        raise NetlistError(f"{path}: device {twice[0]} is defined twice")
+    return subckt
 
 
 def _read_device(path, words):
@@ -111,15 +121,17 @@ def _read_device(path, words):
         else:
             nodes.append(word)
     if len(nodes) != 5:
-        raise NetlistError(f"{path}: {words[0]} needs four nodes and a model")
+        raise NetlistError(f"{path}: {words[0]} needs four nets and a model")
     model = nodes[4]
     if model not in KIT_MODELS:
         raise NetlistError(f"{path}: {words[0]} uses {model}, not a kit MOS model")
     for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"{path}: {words[0]} has no {key}")
-    ng = int(params.get("ng", "1"))
-    if ng < 1:
-        raise NetlistError(f"{path}: {words[0]} has ng={ng}")
+    ng, multiplier = params.get("ng", "1"), params.get("m", "1")
+    if not ng.isdigit() or int(ng) < 1 or not multiplier.isdigit() or int(multiplier) < 1:
+        raise NetlistError(f"{path}: {words[0]} has ng={ng} m={multiplier}, not whole numbers")
+    count = int(multiplier)
     return Device(words[0], nodes[0], nodes[1], nodes[2], nodes[3], model,
-                  round(parse_value(params["w"]) * 1e6, 6), round(parse_value(params["l"]) * 1e6, 6), ng)
+                  round(parse_value(params["w"]) * 1e6 * count, 6), round(parse_value(params["l"]) * 1e6, 6),
+                  int(ng) * count)

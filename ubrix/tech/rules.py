@@ -12,26 +12,33 @@ class RuleError(Exception):
 def kit_root(kit="ihp-sg13g2", pdk_root=None):
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
-        raise RuleError("PDK_ROOT is not set")
+        raise RuleError("PDK_ROOT is not set and no pdk_root was given")
     root = Path(pdk_root) / kit
     if not root.is_dir():
-        raise RuleError(f"no kit {kit} under {pdk_root}")
+        raise RuleError(f"kit folder {root} does not exist")
     return root
 
 
-def load_rules(kit="ihp-sg13g2", pdk_root=None, path=None):
-    """The kit's DRC rule values, keyed as in its table (M1_b, Cnt_a, ...), in um."""
+def load_rules(kit="ihp-sg13g2", pdk_root=None, path=None, needed=None):
+    """The kit's DRC rule values, keyed as in its table (M1_b, Cnt_a, ...), in um.
+
+    `needed` maps rule keys to their meaning; each must be present and numeric.
+    """
     path = Path(path) if path else kit_root(kit, pdk_root) / RULE_TABLE
-    if not path.is_file():
-        raise RuleError(f"no rule table at {path}")
     try:
-        table = json.loads(path.read_text())
+        text = path.read_text()
+    except OSError as error:
+        raise RuleError(f"cannot read the rule table {path}: {error.strerror}") from None
+    try:
+        table = json.loads(text)
     except json.JSONDecodeError as error:
-        raise RuleError(f"{path}: not a rule table ({error})") from None
-    rules = table.get("drc_rules") if isinstance(table, dict) else None
-    if not isinstance(rules, dict) or not rules:
-        raise RuleError(f"{path}: no drc_rules section")
-    return Rules(rules, path)
+        raise RuleError(f"rule table {path} is not valid JSON: {error}") from None
+    if not isinstance(table, dict) or not isinstance(table.get("drc_rules"), dict) or not table["drc_rules"]:
+        raise RuleError(f"rule table {path} has no 'drc_rules' object")
+    rules = Rules(table["drc_rules"], path)
+    for key, meaning in (needed or {}).items():
+        rules.value(key, meaning)
+    return rules
 
 
 class Rules:
@@ -39,13 +46,17 @@ class Rules:
         self.values = values
         self.source = source
 
-    def __getitem__(self, key):
+    def value(self, key, meaning=""):
+        label = f"{key} ({meaning})" if meaning else key
         if key not in self.values:
-            raise RuleError(f"{self.source}: rule {key} is missing")
+            raise RuleError(f"rule table {self.source} lacks {label}")
         value = self.values[key]
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise RuleError(f"{self.source}: rule {key} is not a number ({value!r})")
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise RuleError(f"rule {label} in {self.source} is {value!r}, not a number")
         return value
 
+    def __getitem__(self, key):
+        return self.value(key)
+
     def nm(self, key):
-        return round(self[key] * 1000)
+        return round(self.value(key) * 1000)

@@ -1,0 +1,176 @@
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ubrix.layout import lclayout_driver as driver
+
+CASES = Path(__file__).parent / "cases" / "driver"
+
+
+@pytest.fixture
+def pair():
+    return driver.read_subckt(CASES / "ubx_pair.spice", "ubx_pair")
+
+
+@pytest.fixture
+def no_lclayout(monkeypatch):
+    def refuse(*args, **kwargs):
+        raise AssertionError("lclayout was started")
+    monkeypatch.setattr(subprocess, "run", refuse)
+
+
+# SCHEMATIC
+
+def test_reads_kit_devices(pair):
+    assert pair.ports == ["A", "Y", "VBP", "VDD", "VSS"]
+    first, second = pair.devices
+    assert (first.name, first.drain, first.gate, first.source, first.bulk) == ("XM1", "Y", "A", "VSS", "VSS")
+    assert first.model == "sg13_lv_nmos" and first.nmos
+    assert first.w == pytest.approx(2.0) and first.l == pytest.approx(0.13) and first.ng == 2
+    assert second.w == pytest.approx(1.0) and second.ng == 1 and not second.nmos
+
+
+def test_unknown_model_fails(tmp_path):
+    netlist = tmp_path / "odd.spice"
+    netlist.write_text(".subckt odd A Y VDD VSS\nXM1 Y A VSS VSS sg13_lv_nfet w=1u l=0.13u\n.ends odd\n")
+    with pytest.raises(driver.NetlistError, match="sg13_lv_nfet"):
+        driver.read_subckt(netlist, "odd")
+
+
+def test_missing_subckt_fails():
+    with pytest.raises(driver.NetlistError, match="ubx_none"):
+        driver.read_subckt(CASES / "ubx_pair.spice", "ubx_none")
+
+
+# LCLAYOUT NETLIST
+
+def test_fingers_expand_into_parallel_devices(pair):
+    fingers = driver.expand_fingers(pair.devices)
+    assert [d.name for d in fingers] == ["M1_0", "M1_1", "M2_0"]
+    assert all(d.ng == 1 for d in fingers)
+    assert [d.w for d in fingers] == pytest.approx([1.0, 1.0, 1.0])
+    assert {(d.drain, d.gate, d.source) for d in fingers[:2]} == {("Y", "A", "VSS")}
+
+
+def test_models_renamed_for_lclayout(pair):
+    lines = driver.lclayout_netlist(pair).splitlines()
+    devices = [line.split() for line in lines if line.startswith("M")]
+    assert devices == [
+        ["MM1_0", "Y", "A", "VSS", "VSS", "nmos", "w=1u", "l=0.13u"],
+        ["MM1_1", "Y", "A", "VSS", "VSS", "nmos", "w=1u", "l=0.13u"],
+        ["MM2_0", "Y", "VBP", "VDD", "VDD", "pmos", "w=1u", "l=0.13u"],
+    ]
+    assert "sg13_lv" not in "\n".join(lines)
+    assert ".subckt ubx_pair A Y VBP VDD VSS" in lines
+
+
+def test_lclayout_reads_the_names_the_driver_expects(pair, tmp_path):
+    from lccommon import net_util
+    path = driver.write_lclayout_netlist(pair, tmp_path / "pair.sp")
+    transistors, _ = net_util.load_transistor_netlist(str(path), "ubx_pair")
+    expanded = {d.name: d for d in driver.expand_fingers(pair.devices)}
+    assert {t.name for t in transistors} == set(expanded)
+    for t in transistors:
+        assert t.gate_net == expanded[t.name].gate
+        assert (t.channel_type.name == "NMOS") == expanded[t.name].nmos
+
+
+# PLACEMENT FILES
+
+def test_matching_placement_passes(pair):
+    placement = driver.read_placement(CASES / "placement" / "ubx_pair.txt")
+    driver.check_placement(placement, pair)
+
+
+def test_stale_placement_stops_before_lclayout(tmp_path, no_lclayout):
+    cells = CASES / "stale"
+    with pytest.raises(driver.StalePlacementError, match=r"device M1_1 has gate net A_N in the placement, A in the netlist"):
+        driver.run("ubx_pair", tmp_path / "out", cells_dir=cells)
+
+
+def test_placement_with_extra_device_is_stale(pair, tmp_path):
+    data = json.loads((CASES / "placement" / "ubx_pair.txt").read_text())
+    data["transistor_locations"]["M3_0"] = [2, 0]
+    data["transistor_nets"]["M3_0"] = ["VSS", "A", "Y"]
+    with pytest.raises(driver.StalePlacementError, match="device M3_0 is only in the placement"):
+        driver.check_placement(data, pair)
+
+
+def test_placement_for_other_cell_is_stale(pair):
+    data = json.loads((CASES / "placement" / "ubx_pair.txt").read_text())
+    data["cell_name"] = "ubx_and2"
+    with pytest.raises(driver.StalePlacementError, match="ubx_and2"):
+        driver.check_placement(data, pair)
+
+
+def test_missing_placement_fails():
+    with pytest.raises(driver.PlacementError, match="cannot read placement"):
+        driver.read_placement(CASES / "placement" / "ubx_none.txt")
+
+
+def test_garbled_placement_fails(tmp_path, no_lclayout):
+    with pytest.raises(driver.PlacementError, match="not valid JSON"):
+        driver.read_placement(CASES / "placement_garbled.txt")
+
+    cells = tmp_path / "cells"
+    (cells / "placement").mkdir(parents=True)
+    shutil.copy(CASES / "ubx_pair.spice", cells)
+    shutil.copy(CASES / "placement_garbled.txt", cells / "placement" / "ubx_pair.txt")
+    with pytest.raises(driver.PlacementError, match="not valid JSON"):
+        driver.run("ubx_pair", tmp_path / "out", cells_dir=cells)
+
+
+def test_placement_outside_two_rows_fails():
+    with pytest.raises(driver.PlacementError, match="M1_1 has location"):
+        driver.read_placement(CASES / "placement_bad_row.txt")
+
+
+def test_cli_reports_stale_placement(tmp_path, capsys, no_lclayout):
+    code = driver.main(["ubx_pair", "--out", str(tmp_path), "--cells", str(CASES / "stale")])
+    assert code == 1
+    assert "StalePlacementError" in capsys.readouterr().err
+
+
+# ROW PLACEMENT
+
+def rows_of(placement):
+    rows = {0: [], 1: []}
+    for name, (column, row) in placement["transistor_locations"].items():
+        rows[row].append((column, name))
+    return {row: sorted(devices) for row, devices in rows.items()}
+
+
+def test_row_placement_shares_diffusion(pair):
+    placement = driver.row_placement(pair)
+    driver.check_placement(placement, pair)
+    rows = rows_of(placement)
+    assert [column for column, _ in rows[0]] == [0, 1]
+    left, right = (placement["transistor_nets"][name] for _, name in rows[0])
+    assert left[2] == right[0]
+    assert [name for _, name in rows[1]] == ["M2_0"]
+
+
+def test_long_gates_take_two_columns(tmp_path):
+    netlist = tmp_path / "tail.spice"
+    netlist.write_text(".subckt ubx_tail CS VBN VDD VSS\n"
+                       "XM1 CS VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2\n"
+                       "XM2 VDD VBN VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+                       ".ends ubx_tail\n")
+    subckt = driver.read_subckt(netlist)
+    placement = driver.row_placement(subckt)
+    assert [column for column, _ in rows_of(placement)[0]] == [0, 2]
+
+
+def test_unrelated_chains_get_a_diffusion_break(tmp_path):
+    netlist = tmp_path / "two.spice"
+    netlist.write_text(".subckt ubx_two A B Y Z VDD VSS\n"
+                       "XM1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                       "XM2 Z B Z VSS sg13_lv_nmos w=1u l=0.13u\n"
+                       "XM3 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+                       ".ends ubx_two\n")
+    placement = driver.row_placement(driver.read_subckt(netlist))
+    columns = [column for column, _ in rows_of(placement)[0]]
+    assert columns[1] - columns[0] >= 2

@@ -56,3 +56,10 @@ def test_track_outside_slice_is_refused():
 def test_nwell_band_sits_on_a_track():
     assert template.NWELL_Y / template.TRACK == pytest.approx(round(template.NWELL_Y / template.TRACK))
     assert template.NWELL_Y < template.PSD_TOP < template.HEIGHT
+
+
+def test_pin_tracks_sit_on_site_centres_off_the_slice_edges():
+    for index in range(4):
+        x = template.pin_track_x(index)
+        assert x % template.SITE == pytest.approx(template.SITE / 2)
+        assert x - template.PIN_WIDTH / 2 > 0

@@ -7,7 +7,7 @@ CDL := build/cdl/ubrix.cdl
 
 LAYOUT_SRC := $(wildcard ubrix/*.py ubrix/layout/*.py ubrix/tech/*.py)
 
-.PHONY: all gds lef cdl views review test unit signoff clean
+.PHONY: all gds lef cdl views review bias test unit signoff clean
 
 all: gds lef cdl
 
@@ -35,6 +35,10 @@ views: all
 # REVIEW CASES (schematic decks, results in doc/design_review.rst)
 review:
 	$(PYTHON) -m ubrix.char.runner benches/review/*.sp
+
+# IDEAL BIAS FIXTURE OF signoff/ubrix.toml
+bias:
+	$(PYTHON) -m benches.bias_fixture
 
 # TESTS
 test: unit signoff

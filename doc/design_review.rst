@@ -31,7 +31,7 @@ Three reviewers read the architecture before any design work and ran short schem
      - high
      - A one-stage replica amplifier cannot pull VBP below about 0.3 V, so the loads saturate at the slow corner.
      - Two-stage amplifier reaching within 0.1 V of VSS, loads sized for VBP at or below 0.2 V at the slow corner, 60 degrees of phase margin, start-up from either rail.
-     - Partly. ``ubx_buf``'s loads (4 um in 2 fingers) settle at VBP = 0.096 V at the slow corner in the schematic bisection. ``ubx_bias`` and its bench are pending.
+     - Partly. ``ubx_buf``'s loads (4 um in 2 fingers) settle at VBP = 0.095 V at the slow corner (``make bias``, which bisects VBP for a low level of VDD - 0.4 V). ``ubx_bias`` and its bench are pending.
    * - R4
      - high
      - Sweeping IREF with the swing reference tied to it sweeps the swing too, and the fit of b collapses.
@@ -144,7 +144,7 @@ Building ``ubx_buf`` changed the slice from the architecture: a taller slice, a 
      - The pending rows of those cells.
    * - S6
      - medium
-     - The fixture's VBP is 0.096 V at the slow corner. A common-source NMOS output stage has a gain of about 2.3 there, against 16 at 0.5 V, so the replica loop of ``ubx_bias`` loses most of its gain. Q1 pulls the other way: a lower VBP makes the swing less sensitive to tail error.
+     - The fixture's VBP is 0.095 V at the slow corner. A common-source NMOS output stage has a gain of about 2.3 there, against 16 at 0.5 V, so the replica loop of ``ubx_bias`` loses most of its gain. Q1 pulls the other way: a lower VBP makes the swing less sensitive to tail error.
      - No change yet. ``ubx_bias`` must choose the load width (4 um now, 5 um would give 0.163 V) together with its output stage, from the loop-gain bench and the Q1 mismatch bench at both corners.
      - ``bias_swing`` and the ``ubx_bias`` loop bench (pending).
    * - S7

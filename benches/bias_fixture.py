@@ -38,6 +38,12 @@ let vbp_v = (lo + hi) / 2
 let swing_mv = 1000 * (v(y) - v(y_n))
 let tail_ua = -i(vdd) * 1e6 - 50
 print vbn_v vbp_v swing_mv tail_ua
+* VBP held, reference 10 % low
+alter iref dc = 45u
+op
+let swing_low_mv = 1000 * (v(y) - v(y_n))
+let tail_low_ua = -i(vdd) * 1e6 - 45
+print swing_low_mv tail_low_ua
 .endc
 .end
 """
@@ -47,7 +53,7 @@ def bias_point(corner):
     section, vdd, temp = CORNERS[corner]
     deck = DECK.format(swing=0.4, section=section, temp=temp, cell=ROOT / "cells" / "ubx_buf.spice",
                        vdd=vdd, low=round(vdd - 0.4, 6), steps=STEPS)
-    values = runner.run(deck, want=["vbn_v", "vbp_v", "swing_mv", "tail_ua"], folder=runner.RUNS / f"bias_{corner}")
+    values = runner.run(deck, want=["vbn_v", "vbp_v", "swing_mv", "tail_ua", "swing_low_mv", "tail_low_ua"], folder=runner.RUNS / f"bias_{corner}")
     return vdd, values
 
 

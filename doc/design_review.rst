@@ -79,7 +79,7 @@ A second reading of the architecture and the specification gave five cases, foun
      - Covered by
    * - Q1
      - high
-     - Near 400 mV of drop a minimum-length PMOS load acts more like a current source than a resistor. A load sized so that a 300 uA replica drops exactly 400 mV at VBP = 0.2 V drops 301 mV when the cell's tail is 10 % low. The floor is reached at a 10.2 % tail error. At VBP = 0.1 V it drops 314 mV (floor at 11.9 %), and at 0 V, 323 mV. A resistor would drop 360 mV. The swing error is about 2.5 times the tail error, and the typical corner is slightly worse. In ``ubx_buf`` with VBP held and the tail 10 % low, the schematic gives 311 mV (typ) and 319 mV (slow).
+     - Near 400 mV of drop a minimum-length PMOS load acts more like a current source than a resistor. A load sized so that a 300 uA replica drops exactly 400 mV at VBP = 0.2 V drops 301 mV when the cell's tail is 10 % low. The floor is reached at a 10.2 % tail error. At VBP = 0.1 V it drops 314 mV (floor at 11.9 %), and at 0 V, 323 mV. A resistor would drop 360 mV. The swing error is about 2.5 times the tail error, and the typical corner is slightly worse. In the ``ubx_buf`` schematic with VBP held and IREF 10 % low (the tail falls by 9 %), the swing is 318 mV (typ) and 325 mV (slow) (``make bias``).
      - Keep the total error between a cell's tail and the replica's tail (mismatch, mirror error and leakage) under about 8 %, or put an rppd in parallel with each load. The swing bench runs with tail mismatch samples at both corners.
      - Still open. The swing bench with mismatch needs ``ubx_bias``; the pending row ``review:load_tail_error`` holds it. ``benches/review/case1_load_triode_slow.sp``.
    * - Q2

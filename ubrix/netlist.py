@@ -2,12 +2,14 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ubrix.errors import UbrixError
+
 KIT_MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
-class NetlistError(Exception):
+class NetlistError(UbrixError):
     pass
 
 

@@ -4,6 +4,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from ubrix.errors import UbrixError
+
 ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "runs"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -15,7 +17,7 @@ MEASURE_ERROR = re.compile(r"^\s*Error:\s*measure\b", re.IGNORECASE)  # reported
 ERROR = re.compile(r"\b(Error|ERROR)\b")  # measure names are lower case in the output
 
 
-class RunnerError(RuntimeError):
+class RunnerError(UbrixError):
     pass
 
 

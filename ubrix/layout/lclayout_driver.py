@@ -9,6 +9,7 @@ import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from ubrix.errors import UbrixError
 from ubrix.netlist import NetlistError, read_subckt
 
 REPO = Path(__file__).resolve().parents[2]
@@ -21,7 +22,7 @@ LCLAYOUT_MODELS = {
     "sg13_lv_pmos": "pmos",
 }
 
-class DriverError(Exception):
+class DriverError(UbrixError):
     pass
 
 

@@ -1,11 +1,12 @@
 from dataclasses import dataclass, field
 
 from ubrix import template
+from ubrix.errors import UbrixError
 
 # Device rows drawn with klayout.db. All lengths here are integer nm.
 
 
-class LayoutError(Exception):
+class LayoutError(UbrixError):
     pass
 
 

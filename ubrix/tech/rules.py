@@ -2,10 +2,12 @@ import json
 import os
 from pathlib import Path
 
+from ubrix.errors import UbrixError
+
 RULE_TABLE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 
-class RuleError(Exception):
+class RuleError(UbrixError):
     pass
 
 

@@ -1,4 +1,10 @@
-PYTHON ?= .venv/bin/python
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+
+PYTHON3 ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+SETUP := $(VENV)/installed
 CELLS := ubx_buf
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -6,25 +12,43 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/ubrix_site.lef
 CDL := build/cdl/ubrix.cdl
 
 LAYOUT_SRC := $(wildcard ubrix/*.py ubrix/layout/*.py ubrix/tech/*.py)
+TOOLS := signoff ngspice magic netgen klayout
 
-.PHONY: all gds lef cdl views review bias test unit signoff clean
+.PHONY: all setup tools gds lef cdl views review bias test unit signoff pending clean
 
 all: gds lef cdl
 
+# PYTHON ENVIRONMENT
+# The project runs from its root, so only its pinned dependencies are installed, not the project itself.
+setup: $(SETUP)
+
+$(SETUP): pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(PYTHON) -c 'import tomllib; print("\n".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))' > $(VENV)/requirements.txt
+	@echo "installing into $(VENV) (about a minute): $$(tr '\n' ' ' < $(VENV)/requirements.txt)"
+	$(PYTHON) -m pip install --disable-pip-version-check --progress-bar off -r $(VENV)/requirements.txt \
+		| { grep --line-buffered -E '^(Collecting|Successfully installed)' || true; } | sed -u 's/^/  /'
+	touch $@
+
+tools:
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool (see README, Setting up)"; exit 1; }; done
+	@test -d "$${PDK_ROOT:?PDK_ROOT is not set (see README, Setting up)}/ihp-sg13g2" || { echo "no ihp-sg13g2 under PDK_ROOT=$$PDK_ROOT"; exit 1; }
+
+# LAYOUT AND VIEWS
 gds: $(GDS)
 lef: $(LEF)
 cdl: $(CDL)
 
-build/gds/%.gds: cells/%.spice cells/%.toml $(LAYOUT_SRC)
+build/gds/%.gds: cells/%.spice cells/%.toml $(LAYOUT_SRC) $(SETUP)
 	$(PYTHON) -m ubrix.layout.cell $*
 
-build/lef/%.lef: build/gds/%.gds ubrix/layout/lef_writer.py
+build/lef/%.lef: build/gds/%.gds ubrix/layout/lef_writer.py $(SETUP)
 	$(PYTHON) -m ubrix.layout.lef_writer $*
 
-build/lef/ubrix_site.lef: ubrix/template.py ubrix/layout/lef_writer.py
+build/lef/ubrix_site.lef: ubrix/template.py ubrix/layout/lef_writer.py $(SETUP)
 	$(PYTHON) -c "from ubrix.layout.lef_writer import write_site; write_site('$@')"
 
-$(CDL): $(CELLS:%=cells/%.spice) ubrix/views/cdl.py ubrix/netlist.py
+$(CDL): $(CELLS:%=cells/%.spice) ubrix/views/cdl.py ubrix/netlist.py $(SETUP)
 	$(PYTHON) -m ubrix.views.cdl $@ $(CELLS)
 
 # COMMITTED VIEWS
@@ -33,21 +57,29 @@ views: all
 	cp $(CDL) cdl/
 
 # REVIEW CASES (schematic decks, results in doc/design_review.rst)
-review:
+review: $(SETUP)
 	$(PYTHON) -m ubrix.char.runner benches/review/*.sp
 
 # IDEAL BIAS FIXTURE OF signoff/ubrix.toml
-bias:
+bias: $(SETUP)
 	$(PYTHON) -m benches.bias_fixture
 
 # TESTS
-test: unit signoff
+# signoff exits 0 on SIGNOFF OPEN, when every failure is on the pending list, which is printed last.
+test: all tools
+	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory pending
 
-unit:
+unit: $(SETUP)
 	$(PYTHON) -m pytest tests -q
 
 signoff:
 	signoff run signoff/ubrix.toml
+
+pending:
+	@echo "---- open items (signoff/pending) ----"
+	@grep -v '^\s*$$' signoff/pending
 
 clean:
 	rm -rf build

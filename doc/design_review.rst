@@ -106,7 +106,7 @@ A second reading of the architecture and the specification gave five cases, foun
 Review of the first slice
 -------------------------
 
-Building ``ubx_buf`` changed the slice from the architecture: a taller slice, a klayout.db row drawer instead of lclayout, NWell and pSD bands fixed in every slice, and ideal bias sources written as functions of ``vdd``. One reviewer who had no part in that work examined these choices after ``ubx_buf`` was drawn, and before the height was settled. The reviewer built test netlists of the cells to come with the drawer, checked their connectivity with a script of its own, ran short ngspice benches and routed six ``ubx_buf`` instances with OpenROAD. No kit DRC or LVS was run on the new test cells.
+Building ``ubx_buf`` changed the slice from the architecture: a taller slice, a klayout.db row drawer instead of lclayout, NWell and pSD bands fixed in every slice, and ideal bias sources written as functions of ``vdd``. One reviewer who had no part in that work examined these choices after ``ubx_buf`` was drawn, and before the height was settled. The reviewer built test netlists of the cells to come with the drawer, checked their connectivity with a script of its own, ran short ngspice benches and routed six ``ubx_buf`` instances with OpenROAD. No kit DRC or LVS was run on the new test cells. The connectivity script and the OpenROAD routing trial were not kept, so neither is in the repository and neither can be run again. The faults they found (S1 to S3) now have test cases of their own in ``tests/test_layout.py``, and the routing result (S8) waits for ``routed`` on ``ubx_testrow``.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ Building ``ubx_buf`` changed the slice from the architecture: a taller slice, a 
      - ``tests/test_layout.py`` (``shared_contact`` and ``xor2`` cases).
    * - S4
      - high
-     - A 24-track slice fits the stacked latch only with NMOS fingers of 0.9 um or less. At the slow corner a 1 um-finger tail carries 6.3 % less current, and the hold swing with D opposite falls to 256 mV (335 mV with the tail on 2 um fingers).
+     - A 24-track slice fits the stacked latch only with NMOS fingers of 0.9 um or less. At the slow corner a 1 um-finger tail carries 6.3 % less current, and the hold swing with D opposite falls to 255 mV (334 mV with the tail on 2 um fingers), with the library bias fixture as it stood at commit f5d55b9 (``make review``).
      - The slice is 32 tracks (13.44 um) with the NWell edge on track 23, which holds four rows of 2 um fingers. Every tail keeps 2 um fingers, the bias unit included.
      - ``benches/review/slice_tail_fingers.sp`` and ``slice_stacked_hold_slow.sp``; the hold bench of ``ubx_lat_st`` on its drawn finger split.
    * - S5
@@ -154,6 +154,6 @@ Building ``ubx_buf`` changed the slice from the architecture: a taller slice, a 
      - ``logic`` on every cell with the shared fixture.
    * - S8
      - low
-     - The pins sit on site centres, half a pitch off OpenROAD's default Metal2 tracks. A six-instance routing trial still routed with no violation.
+     - The pins sit on site centres, half a pitch off OpenROAD's default Metal2 tracks. A six-instance routing trial still routed with no violation. That trial was not kept.
      - The block flow makes Metal2 and Metal4 tracks with a 0.24 um offset.
      - ``routed`` on ``ubx_testrow`` (pending).

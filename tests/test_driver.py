@@ -82,7 +82,13 @@ def test_lclayout_reads_the_names_the_driver_expects(pair, tmp_path):
 
 def test_matching_placement_passes(pair):
     placement = driver.read_placement(CASES / "placement" / "ubx_pair.txt")
-    driver.check_placement(placement, pair)
+    assert driver.check_placement(placement, pair) is None
+
+    # the same placement with a gate and a drain swapped on one finger
+    source, gate, drain = placement["transistor_nets"]["M1_0"]
+    placement["transistor_nets"]["M1_0"] = [source, drain, gate]
+    with pytest.raises(driver.StalePlacementError, match=f"M1_0 has gate net {drain} in the placement, A in"):
+        driver.check_placement(placement, pair)
 
 
 def test_stale_placement_stops_before_lclayout(tmp_path, no_lclayout):

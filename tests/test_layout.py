@@ -32,7 +32,7 @@ def test_odd_fingers_start_on_the_net_that_is_not_shared(rules):
 def test_row_of_devices_sharing_no_diffusion_fails(rules):
     plan = read_plan(f"{CASES}/unshared.toml")
     with pytest.raises(LayoutError, match="shares no diffusion"):
-        CellLayout("tall", f"{CASES}/tall.spice", plan, rules).build()
+        CellLayout("unshared", f"{CASES}/unshared.spice", plan, rules).build()
 
 
 def test_rows_taller_than_the_slice_fail_with_the_excess(rules):
@@ -109,6 +109,7 @@ def test_lef_of_the_built_cell_names_every_port(buf, tmp_path):
     ("lat_st", "also a diffusion net"),
     ("twotrack", "crosses the Y_N bus"),
     ("shared_contact", "no diffusion beside its fingers"),
+    ("short_bus", "the Y bus is 180 nm long, shorter than the 290 nm that its Via1 needs"),
 ])
 def test_wiring_the_drawer_cannot_do_is_refused(rules, name, message):
     plan = read_plan(f"{CASES}/{name}.toml")

@@ -1,3 +1,4 @@
+import importlib.util
 import json
 import os
 import re
@@ -10,8 +11,7 @@ from ubrix import template
 CASES = Path(__file__).parent / "cases" / "tech"
 PDK_ROOT = os.environ.get("PDK_ROOT")
 KIT = Path(PDK_ROOT or "/nonexistent") / "ihp-sg13g2"
-
-
+TECH_FILE = Path(__file__).resolve().parents[1] / "ubrix" / "tech" / "sg13g2.py"
 
 
 @pytest.fixture(scope="module")
@@ -58,12 +58,38 @@ def test_load_rules_returns_kit_table(tech, kit_rules):
     assert tech.load_rules() == kit_rules
 
 
-def test_grid_from_template(tech):
-    assert tech.unit_cell_height == round(template.HEIGHT / template.DBU)
-    assert tech.unit_cell_width == round(template.GATE_PITCH / template.DBU)
-    assert tech.db_unit == pytest.approx(1e-9)
+def test_database_unit_is_the_kit_unit(tech):
+    units = set(re.findall(r"<dbu>([^<]+)</dbu>", (KIT / "libs.tech/klayout/tech/sg13g2.lyt").read_text()))
+    assert len(units) == 1
+    assert tech.db_unit == pytest.approx(float(units.pop()) * 1e-6)
+    assert template.DBU * 1e-6 == pytest.approx(tech.db_unit)
     assert isinstance(tech.power_layer, list)
-    assert tech.grid_ys[0] == round(template.TRACK / template.DBU)
+
+
+def test_slice_grid_is_on_the_kit_grid(tech, kit_rules):
+    step = round(kit_rules["grid"] * 1000)
+    for name in ("unit_cell_width", "unit_cell_height", "power_rail_width", "minimum_pin_width",
+                 "transistor_offset_y", "routing_grid_pitch_x", "routing_grid_pitch_y"):
+        assert getattr(tech, name) % step == 0, name
+    assert all(y % step == 0 for y in tech.grid_ys)
+
+
+def test_dbu_refuses_a_length_off_the_kit_grid(tech, kit_rules):
+    assert tech.dbu(kit_rules["grid"]) == round(kit_rules["grid"] * 1000)
+    assert tech.dbu(0.42) == 420
+    for length in (0.004, 0.006, 0.419, 0.421):
+        with pytest.raises(tech.TechError, match=f"{length} um is off the"):
+            tech.dbu(length)
+
+
+def test_dbu_refuses_a_length_that_is_not_a_number(tech):
+    with pytest.raises(TypeError):
+        tech.dbu("0.42")
+
+
+def test_dbu_refuses_a_length_between_whole_nm(tech):
+    with pytest.raises(tech.TechError):
+        tech.dbu(0.4201)
 
 
 def test_every_rule_value_is_on_kit_grid(tech, kit_rules):
@@ -96,6 +122,49 @@ def test_layer_numbers_match_kit_layer_table(tech):
     }
     for layer, kit_name in expected.items():
         assert "{}/{}".format(*tech.layermap[layer]) == kit[kit_name], layer
+
+
+# GREATEST OF TWO RULES
+
+def tech_with(tmp_path, monkeypatch, values):
+    """A fresh copy of the technology module, loaded from the kit table with `values` changed."""
+    monkeypatch.setenv("PDK_ROOT", str(copy_kit_table(tmp_path, lambda rules: rules.update(values))))
+    spec = importlib.util.spec_from_file_location("sg13g2_changed", TECH_FILE)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("values", [{}, {"pSD_d": 0.4, "Cnt_g2": 0.05, "pSD_k": 0.1}])
+def test_paired_rules_take_the_greater(tmp_path, monkeypatch, kit_rules, values):
+    from lclayout.layout.layers import l_ndiffusion, l_pdiff_contact, l_pplus
+
+    tech = tech_with(tmp_path, monkeypatch, values)
+    rules = dict(kit_rules, **values)
+    assert tech.min_spacing[(l_ndiffusion, l_pplus)] == max(round(rules["Act_b"] * 1000), round(rules["pSD_d"] * 1000))
+    assert tech.minimum_enclosure[(l_pplus, l_pdiff_contact)] == max(round(rules["Cnt_c"] * 1000),
+                                                                     round(rules["Cnt_g2"] * 1000))
+    assert tech.min_area[l_pplus] == max(round(rules["Act_d"] * 1e6), round(rules["pSD_k"] * 1e6))
+
+
+@pytest.mark.parametrize("values, binding", [
+    ({}, "ptap pSD to NFET gate"),
+    ({"pSD_d": 0.4}, "ptap pSD to N+Activ"),
+    ({"pSD_c": 0.5}, "pSD band over P+Activ"),
+    ({"pSD_j": 0.05, "pSD_d": 0.05}, "gate end cap to tap"),
+])
+def test_row_offset_keeps_the_largest_clearance(tmp_path, monkeypatch, kit_rules, values, binding):
+    tech = tech_with(tmp_path, monkeypatch, values)
+    rules = {key: round(value * 1000) for key, value in dict(kit_rules, **values).items()
+             if isinstance(value, (int, float))}
+    needs = {
+        "ptap pSD to NFET gate": round(template.PSD_TAP * 1000) + rules["pSD_j"],
+        "ptap pSD to N+Activ": round(template.PSD_TAP * 1000) + rules["pSD_d"],
+        "pSD band over P+Activ": round((template.HEIGHT - template.PSD_TOP) * 1000) + rules["pSD_c"],
+        "gate end cap to tap": round(template.TAP_WIDTH * 500) + rules["Gat_d"] + rules["Gat_c"],
+    }
+    assert max(needs, key=needs.get) == binding
+    assert tech.transistor_offset_y == needs[binding]
 
 
 # REFUSED TABLES

@@ -1,10 +1,35 @@
+import json
+import os
+from pathlib import Path
+
 import pytest
 
 from ubrix import template
+from ubrix.layout.cell import build_cell
+
+REPO = Path(__file__).resolve().parents[1]
+KIT_TABLE = (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+             / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+
+# wells and implants run past the slice edges into the abutting slice
+PAST_THE_EDGE = ("NWell", "pSD")
 
 
-def test_slice_is_whole_tracks_and_sites():
-    assert template.HEIGHT == pytest.approx(template.TRACKS * template.TRACK)
+@pytest.fixture(scope="module")
+def kit():
+    return json.loads(KIT_TABLE.read_text())["drc_rules"]
+
+
+@pytest.fixture(scope="module")
+def buf():
+    return build_cell("ubx_buf", root=REPO)
+
+
+def nm(length_um):
+    return round(length_um * 1000)
+
+
+def test_padded_width_is_whole_sites():
     assert template.check_width(template.slice_width(5.0)) == template.sites_for(5.0)
     assert template.slice_width(5.0) / template.SITE == pytest.approx(round(template.slice_width(5.0) / template.SITE))
 
@@ -53,13 +78,77 @@ def test_track_outside_slice_is_refused():
         template.track_y(template.TRACKS + 1)
 
 
-def test_nwell_band_sits_on_a_track():
-    assert template.NWELL_Y / template.TRACK == pytest.approx(round(template.NWELL_Y / template.TRACK))
-    assert template.NWELL_Y < template.PSD_TOP < template.HEIGHT
-
-
 def test_pin_tracks_sit_on_site_centres_off_the_slice_edges():
     for index in range(4):
         x = template.pin_track_x(index)
         assert x % template.SITE == pytest.approx(template.SITE / 2)
         assert x - template.PIN_WIDTH / 2 > 0
+
+
+# TEMPLATE AGAINST THE KIT'S RULE TABLE
+
+def test_wires_are_at_least_the_kit_widths(kit):
+    assert nm(template.RAIL_WIDTH) >= nm(kit["M1_a"])
+    # the table's Mn_a is the width rule of Metal2 to Metal5 (M2.a, M3.a in beol/5_17_metaln.drc)
+    assert nm(template.BIAS_WIDTH) >= nm(kit["Mn_a"])
+    assert nm(template.PIN_WIDTH) >= nm(kit["Mn_a"])
+
+
+def test_template_lengths_are_on_the_kit_grid(kit):
+    grid = nm(kit["grid"])
+    lengths = {
+        "TRACK": template.TRACK,
+        "SITE": template.SITE,
+        "GATE_PITCH": template.GATE_PITCH,
+        "HEIGHT": template.HEIGHT,
+        "NWELL_Y": template.NWELL_Y,
+        "PSD_TOP": template.PSD_TOP,
+        "PSD_TAP": template.PSD_TAP,
+        "PIN_HALF_LENGTH": template.PIN_HALF_LENGTH,
+        # centred shapes put their half-widths on the grid too
+        "RAIL_WIDTH / 2": template.RAIL_WIDTH / 2,
+        "BIAS_WIDTH / 2": template.BIAS_WIDTH / 2,
+        "PIN_WIDTH / 2": template.PIN_WIDTH / 2,
+        "TAP_WIDTH / 2": template.TAP_WIDTH / 2,
+    }
+    lengths.update({f"track {index}": template.track_y(index) for index in range(template.TRACKS + 1)})
+    lengths.update({f"pin track {index}": template.pin_track_x(index) for index in range(40)})
+    for name, length in lengths.items():
+        assert length * 1000 == pytest.approx(nm(length), abs=1e-6), f"{name} = {length} um is not whole nm"
+        assert nm(length) % grid == 0, f"{name} = {length} um is off the {kit['grid']} um grid"
+
+
+def test_gate_pitch_is_the_kit_contacted_pitch(kit):
+    contacted = nm(kit["Gat_a"]) + nm(kit["Cnt_a"]) + 2 * nm(kit["Cnt_f"])
+    assert nm(template.GATE_PITCH) == contacted
+
+
+def test_wells_and_implants_keep_the_tap_rules(kit):
+    ntap_bottom = nm(template.HEIGHT - template.TAP_WIDTH / 2)
+    assert nm(template.NWELL_Y) <= ntap_bottom - nm(kit["NW_e"])
+    assert nm(template.NWELL_Y) < nm(template.PSD_TOP) <= ntap_bottom - nm(kit["pSD_d1"])
+    assert nm(template.PSD_TAP) >= nm(template.TAP_WIDTH / 2) + nm(kit["pSD_c1"])
+
+
+# TEMPLATE AGAINST THE DRAWN BUFFER
+
+def test_buffer_rows_keep_clear_of_the_nwell_edge(buf, kit):
+    nwell = nm(template.NWELL_Y)
+    nmos = [row for row in buf.rows if row.kind == "n"]
+    pmos = [row for row in buf.rows if row.kind == "p"]
+    assert nmos and pmos
+    for row in nmos:
+        assert row.top <= nwell - max(nm(kit["NW_d"]), nm(kit["pSD_j"]))
+    for row in pmos:
+        assert row.y0 >= nwell + max(nm(kit["NW_c"]), nm(kit["pSD_i"]))
+
+
+def test_buffer_shapes_stay_inside_the_slice(buf):
+    rail = nm(template.RAIL_WIDTH / 2)
+    height = nm(template.HEIGHT)
+    for shape in buf.shapes:
+        assert 0 <= shape.x0 and shape.x1 <= buf.width, shape
+        if shape.layer not in PAST_THE_EDGE:
+            assert -rail <= shape.y0 and shape.y1 <= height + rail, shape
+    boundary = [shape for shape in buf.shapes if shape.layer == "prBoundary"]
+    assert [(s.x0, s.y0, s.x1, s.y1) for s in boundary] == [(0, 0, buf.width, height)]

@@ -59,7 +59,19 @@ def parse_value(text):
     return float(match.group(1)) * _SCALE.get(match.group(2), 1.0)
 
 
-def _logical_lines(text):
+def _read_text(path):
+    data = path.read_bytes()
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise NetlistError(f"{path}: not a text netlist (byte 0x{data[error.start]:02x} at offset {error.start} "
+                           "is not UTF-8)") from None
+    if "\0" in text:
+        raise NetlistError(f"{path}: not a text netlist (NUL byte at offset {data.index(0)})")
+    return text
+
+
+def _logical_lines(path, text):
     lines = []
     for raw in text.splitlines():
         line = raw.split("$")[0].strip()
@@ -67,7 +79,7 @@ def _logical_lines(text):
             continue
         if line.startswith("+"):
             if not lines:
-                raise NetlistError("continuation line with nothing to continue")
+                raise NetlistError(f"{path}: continuation '{line}' with nothing to continue")
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
@@ -81,21 +93,31 @@ def read_subckt(path, name=None):
         raise NetlistError(f"no netlist at {path}")
     current = None
     found = {}
-    for line in _logical_lines(path.read_text()):
+    for line in _logical_lines(path, _read_text(path)):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
             if len(words) < 2:
                 raise NetlistError(f"{path}: .subckt without a name")
+            if current is not None:
+                raise NetlistError(f"{path}: .subckt {words[1]} starts inside .subckt {current.name}")
+            if words[1].lower() in (known.lower() for known in found):
+                raise NetlistError(f"{path}: subcircuit {words[1]} is defined twice")
             current = Subckt(words[1], [w for w in words[2:] if "=" not in w], [])
         elif head == ".ends":
             if current is None:
                 raise NetlistError(f"{path}: .ends without .subckt")
+            if len(words) > 1 and words[1].lower() != current.name.lower():
+                raise NetlistError(f"{path}: .ends {words[1]} closes .subckt {current.name}")
             found[current.name] = current
             current = None
-        elif current is not None and head[0] in "xm":
+        elif head.startswith("."):
+            continue
+        elif current is None:
+            raise NetlistError(f"{path}: '{line}' lies outside any .subckt")
+        elif head[0] in "xm":
             current.devices.append(_read_device(path, words))
-        elif current is not None and not head.startswith("."):
+        else:
             raise NetlistError(f"{path}: cannot read '{line}'")
     if current is not None:
         raise NetlistError(f"{path}: .subckt {current.name} has no .ends")
@@ -119,6 +141,8 @@ def _read_device(path, words):
     for word in words[1:]:
         if "=" in word:
             key, value = word.split("=", 1)
+            if key.lower() in params:
+                raise NetlistError(f"{path}: {words[0]} gives {key.lower()} twice")
             params[key.lower()] = value
         else:
             nodes.append(word)
@@ -132,8 +156,17 @@ def _read_device(path, words):
             raise NetlistError(f"{path}: {words[0]} has no {key}")
     ng, multiplier = params.get("ng", "1"), params.get("m", "1")
     if not ng.isdigit() or int(ng) < 1 or not multiplier.isdigit() or int(multiplier) < 1:
-        raise NetlistError(f"{path}: {words[0]} has ng={ng} m={multiplier}, not whole numbers")
+        raise NetlistError(f"{path}: {words[0]} has ng={ng} m={multiplier}, not positive whole numbers")
     count = int(multiplier)
+    sizes = {}
+    for key in ("w", "l"):
+        try:
+            size = round(parse_value(params[key]) * 1e6, 6)
+        except NetlistError:
+            raise NetlistError(f"{path}: {words[0]} has {key}={params[key]}, not a SPICE number") from None
+        # Sizes that round to zero at 1 pm are refused along with negative ones.
+        if size <= 0:
+            raise NetlistError(f"{path}: {words[0]} has {key}={params[key]}, not a positive size")
+        sizes[key] = size
     return Device(words[0], nodes[0], nodes[1], nodes[2], nodes[3], model,
-                  round(parse_value(params["w"]) * 1e6 * count, 6), round(parse_value(params["l"]) * 1e6, 6),
-                  int(ng) * count)
+                  round(sizes["w"] * count, 6), sizes["l"], int(ng) * count)

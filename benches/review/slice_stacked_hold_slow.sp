@@ -2,10 +2,11 @@
 .param vdd=1.08 vsw=0.4 wp=8.1u wc=9u np=9 nc=10 wt=23.4u nt=26
 .lib cornerMOSlv.lib mos_ss
 .temp 125
+.include fixture.inc
 
 vdd vdd 0 {vdd}
-vbn vbn 0 {0.8009-0.26833*vdd}
-vbp vbp 0 {1.4846*vdd-1.5078}
+vbn vbn 0 {vbn_fixture(vdd)}
+vbp vbp 0 {vbp_fixture(vdd)}
 xt tail vbn 0 0 sg13_lv_nmos w={wt} l=0.5u ng={nt}
 xl1 qn vbp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xl2 q vbp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2

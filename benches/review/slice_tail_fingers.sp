@@ -2,8 +2,9 @@
 .param vdd=1.08
 .lib cornerMOSlv.lib mos_ss
 .temp 125
+.include fixture.inc
 
-vbn g 0 {0.8009-0.26833*vdd}
+vbn g 0 {vbn_fixture(vdd)}
 v2 d2 0 0.3
 v1 d1 0 0.3
 xt2 d2 g 0 0 sg13_lv_nmos w=24u l=0.5u ng=12

@@ -3,6 +3,8 @@ import tomllib
 from pathlib import Path
 
 from ubrix import template
+from ubrix.cli import guarded
+from ubrix.errors import UsageError
 from ubrix.layout.finisher import Finisher
 from ubrix.layout.rows import (Grid, LayoutError, Rect, build_row, choose_contacts, draw_row, gate_pad,
                                nm, strap_ends)
@@ -13,22 +15,55 @@ RAILS = ("VSS", "VDD")
 BIAS = tuple(template.BIAS_TRACKS)
 
 
+ROUTES = {"klayout.db": "ubrix.layout.cell", "lclayout": "ubrix.layout.lclayout_driver"}
+
+
 def read_plan(path):
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"no layout plan at {path}")
-    with path.open("rb") as handle:
-        plan = tomllib.load(handle)
+    try:
+        with path.open("rb") as handle:
+            plan = tomllib.load(handle)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise LayoutError(f"{path}: not a TOML layout plan ({error})") from None
     for key in ("route", "rows"):
         if key not in plan:
             raise LayoutError(f"{path}: no '{key}'")
+    route = plan["route"]
+    if route not in ROUTES:
+        raise LayoutError(f"{path}: unknown route {route!r}; the routes are {', '.join(ROUTES)}")
+    if route != "klayout.db":
+        raise LayoutError(f"{path}: route {route!r} is drawn by {ROUTES[route]}, not by the row drawer")
+    rows = plan["rows"]
+    if (not isinstance(rows, list) or not rows
+            or not all(isinstance(row, list) and row and all(isinstance(d, str) for d in row) for row in rows)):
+        raise LayoutError(f"{path}: 'rows' must be a list of rows, each a list of device names")
+    plan["path"] = str(path)
     return plan
+
+
+def check_plan(plan, subckt):
+    """Every device of the schematic in exactly one row of the plan."""
+    where = plan.get("path", "the layout plan")
+    listed = [name for row in plan["rows"] for name in row]
+    for name in dict.fromkeys(listed):
+        if listed.count(name) > 1:
+            raise LayoutError(f"{where}: device {name} is placed {listed.count(name)} times")
+    known = {device.name for device in subckt.devices}
+    for name in listed:
+        if name not in known:
+            raise LayoutError(f"{where}: device {name} is not in the schematic of {subckt.name}")
+    for device in subckt.devices:
+        if device.name not in listed:
+            raise LayoutError(f"{where}: device {device.name} of {subckt.name} is in no row")
 
 
 class CellLayout:
     def __init__(self, name, schematic, plan, rules):
         self.name = name
         self.subckt = read_subckt(schematic, name)
+        check_plan(plan, self.subckt)
         self.plan = plan
         self.grid = Grid(rules)
         self.shapes = []
@@ -75,6 +110,11 @@ class CellLayout:
             if level != len(self.rows) - 1 and "VDD" in row.diffusions:
                 raise LayoutError(f"VDD diffusion in row {level}, which does not touch the VDD rail")
             choose_contacts(row)
+        top = self.rows[-1]
+        for index, net in enumerate(top.diffusions):
+            if top.straps[index] == "up" and net != "VDD":
+                raise LayoutError(f"{self.name}: {net} in the top row meets no row above it, "
+                                  "and this drawer has no bus above the top row")
 
     # HORIZONTAL PLACEMENT
     def place_x(self):
@@ -297,6 +337,8 @@ def write_gds(cell, path):
 
 
 def main(argv):
+    if not argv:
+        raise UsageError("usage: python -m ubrix.layout.cell CELL [CELL ...]")
     out = Path("build/gds")
     for name in argv:
         cell = build_cell(name)
@@ -305,4 +347,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    sys.exit(guarded("ubrix.layout.cell", main))

@@ -76,6 +76,9 @@ class Finisher:
         grid = self.grid
         kind, start, end, y = connection
         margin = grid.via1 // 2 + grid.via1_end
+        if kind == "bus" and end - start < 2 * margin:
+            raise LayoutError(f"{self.name}: the {net} bus is {end - start} nm long, "
+                              f"shorter than the {2 * margin} nm that its Via1 needs")
         via_x = start if kind == "pad" else min(max(track_x, start + margin), end - margin)
         half = grid.m2_line // 2
         reach = grid.via1 // 2 + grid.m2_end

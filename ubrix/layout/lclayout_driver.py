@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -167,7 +168,7 @@ def pitch_columns(left_um, right_um, tech):
 
     needed = (round(left_um * 1000) + round(right_um * 1000)) / 2 + tech.via_size[l_ndiff_contact] \
         + 2 * tech.min_spacing[(l_poly, l_ndiff_contact)]
-    columns = -(-int(needed) // tech.unit_cell_width)
+    columns = math.ceil(needed / tech.unit_cell_width)
     if columns * tech.unit_cell_width > (active_width(left_um, tech) + active_width(right_um, tech)) // 2:
         return break_columns(left_um, right_um, tech)
     return columns
@@ -178,7 +179,7 @@ def break_columns(left_um, right_um, tech):
     from lclayout.layout.layers import l_ndiffusion
 
     reach = (active_width(left_um, tech) + active_width(right_um, tech)) / 2 + tech.min_spacing[(l_ndiffusion, l_ndiffusion)]
-    return -(-int(reach) // tech.unit_cell_width)
+    return math.ceil(reach / tech.unit_cell_width)
 
 
 def diffusion_chains(fingers):
@@ -284,6 +285,16 @@ def last_error(log, output):
     return (errors or lines or ["no output"])[-1].strip()
 
 
+def _relative(path):
+    path = Path(path).resolve()
+    return path.relative_to(REPO) if path.is_relative_to(REPO) else path
+
+
+def made_by(cell, cells_dir, placement_dir, placer):
+    return (f"python -m ubrix.layout.lclayout_driver {cell} --cells {_relative(cells_dir)} "
+            f"--placements {_relative(placement_dir)} --placer {placer}")
+
+
 def run(cell, out_dir, cells_dir=None, placement_dir=None, placer="rows", ignore_lvs=False, timeout=1800):
     cells_dir = Path(cells_dir) if cells_dir else REPO / "cells"
     placement_dir = Path(placement_dir) if placement_dir else cells_dir / "placement"
@@ -323,6 +334,8 @@ def run(cell, out_dir, cells_dir=None, placement_dir=None, placer="rows", ignore
         command.append("--ignore-lvs")
     environment = dict(os.environ)
     environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(REPO), environment.get("PYTHONPATH")]))
+    # lclayout's wiring order follows set iteration, so the hash seed is fixed for repeatable layout
+    environment["PYTHONHASHSEED"] = "0"
 
     start = time.monotonic()
     try:
@@ -340,8 +353,12 @@ def run(cell, out_dir, cells_dir=None, placement_dir=None, placer="rows", ignore
     lvs_clean = "LVS result: SUCCESS" in log.read_text()
     if not reused and lvs_clean:
         placement_dir.mkdir(parents=True, exist_ok=True)
-        check_placement(read_placement(work), subckt, work)
-        shutil.copyfile(work, stored)
+        placement = read_placement(work)
+        check_placement(placement, subckt, work)
+        # lclayout writes its own description, so the stored copy names the command that made it
+        placement["description"] = (f"placement of cell '{cell}' written by lclayout and stored by: "
+                                    + made_by(cell, cells_dir, placement_dir, placer))
+        stored.write_text(json.dumps(placement, sort_keys=True) + "\n")
     return RunResult(cell, gds, seconds, stored if reused or lvs_clean else None, reused, lvs_clean, log)
 
 
@@ -359,7 +376,8 @@ def main(argv=None):
 
     try:
         result = run(args.cell, args.out, args.cells, args.placements, args.placer, args.ignore_lvs, args.timeout)
-    except DriverError as error:
+    except (UbrixError, OSError) as error:
+        # netlist and rule errors end here too, as one line rather than a traceback
         print(f"lclayout_driver: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     lvs = "clean" if result.lvs_clean else "FAILED"

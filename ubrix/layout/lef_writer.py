@@ -4,7 +4,8 @@ from pathlib import Path
 import klayout.db as db
 
 from ubrix import template
-from ubrix.errors import UbrixError
+from ubrix.cli import guarded
+from ubrix.errors import UbrixError, UsageError
 from ubrix.layout.layers import LAYERS
 from ubrix.netlist import read_subckt
 
@@ -137,11 +138,16 @@ def write_site(out):
 
 
 def main(argv):
+    if not argv:
+        raise UsageError("usage: python -m ubrix.layout.lef_writer CELL [CELL ...]")
     out = Path("build/lef")
     write_site(out / "ubrix_site.lef")
     for name in argv:
-        write_lef(Path("build/gds") / f"{name}.gds", Path("cells") / f"{name}.spice", name, out / f"{name}.lef")
+        gds = Path("build/gds") / f"{name}.gds"
+        if not gds.is_file():
+            raise LefError(f"{gds}: no layout of {name}; run python -m ubrix.layout.cell {name} first")
+        write_lef(gds, Path("cells") / f"{name}.spice", name, out / f"{name}.lef")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    sys.exit(guarded("ubrix.layout.lef_writer", main))

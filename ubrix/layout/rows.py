@@ -271,8 +271,9 @@ def choose_contacts(row):
         if not candidates:
             raise LayoutError(f"gate {net}: no diffusion beside its fingers leaves upwards, so its contact has no room")
         if net in template.BIAS_TRACKS:
-            # bias stubs rise through the slice, so keep them at the row's end, clear of the pin tracks
-            row.contacts[net] = candidates[0]
+            # bias stubs rise through the slice, so keep them at the row's nearer end, clear of the pin tracks
+            last = len(row.diffusions) - 1
+            row.contacts[net] = min(candidates, key=lambda d: (min(d, last - d), d))
         else:
             middle = (indices[0] + indices[-1] + 1) / 2
             row.contacts[net] = min(candidates, key=lambda d: (abs(d - middle), d))

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 from pathlib import Path
 
@@ -24,7 +25,7 @@ def kit_root(kit="ihp-sg13g2", pdk_root=None):
 def load_rules(kit="ihp-sg13g2", pdk_root=None, path=None, needed=None):
     """The kit's DRC rule values, keyed as in its table (M1_b, Cnt_a, ...), in um.
 
-    `needed` maps rule keys to their meaning; each must be present and numeric.
+    `needed` maps rule keys to their meaning; each must be present and a positive number.
     """
     path = Path(path) if path else kit_root(kit, pdk_root) / RULE_TABLE
     try:
@@ -55,10 +56,18 @@ class Rules:
         value = self.values[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise RuleError(f"rule {label} in {self.source} is {value!r}, not a number")
+
+        # A zero or negative rule is taken as a damaged table, because every rule that ubrix reads is set
+        # above zero in the kit. The kit's zero rules (M1_c and others) are not read.
+        if not math.isfinite(value) or value <= 0:
+            raise RuleError(f"rule {label} in {self.source} is {value!r}, not a positive number")
         return value
 
     def __getitem__(self, key):
         return self.value(key)
 
     def nm(self, key):
-        return round(self.value(key) * 1000)
+        value = self.value(key)
+        if round(value * 1000) < 1:
+            raise RuleError(f"rule {key} in {self.source} is {value!r} um, which rounds to 0 nm")
+        return round(value * 1000)

@@ -97,7 +97,7 @@ def nm2(key):
 def dbu(length):
     """A template length (um) in database units, refused off the kit's grid."""
     value = round(length / template.DBU)
-    if value % nm("grid"):
+    if abs(length / template.DBU - value) > 1e-6 or value % nm("grid"):
         raise TechError(f"template length {length} um is off the {_rules['grid']} um grid")
     return value
 

@@ -4,5 +4,4 @@ XM2 Y A_N CS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 XM3 CS VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
 XM4 Y_N VBP VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
 XM5 Y VBP VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
-XM6 P A Q VSS sg13_lv_nmos w=2u l=0.13u ng=2
 .ends tall

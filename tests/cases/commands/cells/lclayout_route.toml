@@ -1,0 +1,2 @@
+route = "lclayout"
+rows = [["XM3"], ["XM1", "XM2"], ["XM4", "XM5"]]

@@ -1,0 +1,2 @@
+route = "klayout.db"
+rows = [["XM3"], ["XM1", "XM2"], ["XM4", "XM5"]]

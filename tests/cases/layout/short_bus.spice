@@ -1,0 +1,8 @@
+* a one-finger pair under two-finger loads puts each output strap above the other, so each bus is one strap wide
+.subckt short_bus A A_N Y Y_N VBN VBP VDD VSS
+XM1 Y_N A CS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XM2 Y A_N CS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XM3 CS VBN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
+XM4 Y_N VBP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
+XM5 Y VBP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
+.ends short_bus

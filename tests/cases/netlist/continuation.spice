@@ -1,0 +1,4 @@
++ w=2u l=0.13u
+.subckt continuation A Y VDD VSS
+XM1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u
+.ends continuation

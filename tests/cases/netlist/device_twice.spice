@@ -1,0 +1,5 @@
+.subckt device_twice A Y VDD VSS
+XM1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u
+XM2 Y A VDD VDD sg13_lv_pmos w=2u l=0.13u
+XM1 Y A VSS VSS sg13_lv_nmos w=4u l=0.13u
+.ends device_twice

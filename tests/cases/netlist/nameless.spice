@@ -1,0 +1,3 @@
+.subckt
+XM1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u
+.ends

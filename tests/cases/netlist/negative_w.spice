@@ -1,0 +1,3 @@
+.subckt negative_w A Y VDD VSS
+XM1 Y A VSS VSS sg13_lv_nmos w=-4u l=0.13u
+.ends negative_w

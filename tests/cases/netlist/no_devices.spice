@@ -1,0 +1,2 @@
+.subckt no_devices A Y VDD VSS
+.ends no_devices

@@ -1,0 +1,3 @@
+.subckt resistor A Y VDD VSS
+R1 Y VDD 1k
+.ends resistor

@@ -1,0 +1,4 @@
+.ends stray_ends
+.subckt stray_ends A Y VDD VSS
+XM1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u
+.ends stray_ends

@@ -1,0 +1,2 @@
+[library]
+bias = {VBN = "0.8 - 0.25*vdd", vbn = "0.5"}

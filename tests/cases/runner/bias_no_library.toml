@@ -1,0 +1,2 @@
+name = "ubrix"
+bias = {VBN = "0.8 - 0.25*vdd"}

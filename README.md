@@ -1,45 +1,67 @@
 # ubrix
 
-ubrix is a library of MOS current-mode logic (CML) cells for the IHP SG13G2 process, and a 1.2 V divide-by-4 prescaler built from them for a frequency synthesiser. Every cell uses the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices, with PMOS loads in triode whose gates sit on a shared bias net (`VBP`) and tails mirrored from a second one (`VBN`). Cells are slices of one height on our own site `ubx_cml`, so that they abut into a pitch-matched row.
+ubrix is a library of MOS current-mode logic (CML) cells for the IHP SG13G2 process, and a 1.2 V divide-by-4 prescaler built from them for a frequency synthesiser. Every cell uses the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices. Cells are slices of one height on our own site `ubx_cml`, so that they abut into a pitch-matched row.
+
+`ubx_buf` still has PMOS triode loads whose gates sit on a shared bias net `VBP`, with its tail mirrored from `VBN`. The architecture moves every load to an rppd resistor next.
 
 The library also carries a study that ports the delay model of "Performance evaluation of the low-voltage CML D-latch topology" (Alioto, Mita, Palumbo) to MOS on extracted netlists.
 
 ## Setting up
 
-The machine must provide the IHP kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, Netgen, KLayout and `signoff`, the project's sign-off command. `.ci/run` installs the rest (a Debian package or two, and a virtual environment with the pinned Python packages of `pyproject.toml` in `.venv`).
+The machine must provide:
+
+| What | Where |
+|---|---|
+| The IHP kit `ihp-sg13g2` | `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` set in the environment |
+| `signoff`, the project's sign-off command | on `PATH` |
+| ngspice 45, Magic, Netgen, KLayout | on `PATH` |
+| Python 3.11 or later with `venv`, GNU make, bash | on `PATH` as `python3`, `make`, `bash` |
+
+The project does not contain `signoff`. It is a tool that this project needs, and every check of DRC, LVS, extraction, abutment, LEF and logic is its own. The two commands below do the rest of the set-up on a fresh clone:
 
 ```
-make          # builds every cell's layout, LEF, CDL and the site LEF under build/
-make test     # unit tests, then signoff run signoff/ubrix.toml on what make built
+make          # creates .venv with the pinned packages of pyproject.toml, then builds every cell's layout, LEF and CDL under build/
+make test     # unit tests, then signoff run signoff/ubrix.toml on what make built, then the open items
 ```
 
-`make views` copies the rebuilt LEF and CDL over the committed ones in `lef/` and `cdl/`. `signoff` compares the two on every run.
+The first `make` installs the packages into `.venv` (about a minute) and lists them as it goes. `.ci/run` installs `make` and `python3-venv` from Debian and then calls the same two commands.
 
 ## Sign-off
 
-`signoff` is a tool that this project needs and does not contain. It runs the kit's DRC, LVS, extraction, abutment, LEF and logic checks and the specification rows, and its last line gives the verdict. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which CI prints. `signoff/ubrix.limits.toml` is the locked specification and is never edited here.
+`signoff run signoff/ubrix.toml` runs every check and prints the verdict as its last line. Only a run whose last line is `SIGNOFF PASS` is signed off. The full report is `build/signoff/ubrix/report.json`, with each tool's script and log beside it.
+
+`make test` exits 0 on `SIGNOFF OPEN`. That verdict means that some checks failed and that every one of those failures is listed in `signoff/pending`, so the library is not signed off. `make test` prints that list at the end. `SIGNOFF FAIL` (a failure that is not listed) and `SIGNOFF ERROR` (a configuration that cannot be read) make `make test` fail.
+
+`signoff/ubrix.limits.toml` is the locked specification and is never edited here. `signoff lock` compares it with the locked copy.
+
+## Status
+
+| Cell | Function | Built | Open |
+|---|---|---|---|
+| `ubx_buf` | Y = A | layout, LEF, CDL, Verilog (function only) | Liberty, arcs, the routed test row, the measured table |
+
+Every other cell, the prescaler, the test row, the Liberty and `specify` views, the tables, the datasheets, all twelve specification rows and the planted faults are open. `signoff/pending` gives each with its reason.
+
+## Other targets
+
+| Target | Does |
+|---|---|
+| `make views` | copies the rebuilt LEF and CDL over the committed ones in `lef/` and `cdl/` (`signoff` compares the two on every run) |
+| `make review` | runs the schematic decks of the design reviews in `benches/review/` through our ngspice runner and prints their figures, which `doc/design_review.rst` quotes; a failed measure stops it |
+| `make bias` | simulates the schematic bias point of `ubx_buf` at both corners and prints the linear fit in `vdd` of the ideal bias sources that `signoff/ubrix.toml` uses until `ubx_bias` is drawn |
+| `make clean` | removes `build/` |
 
 ## Python packages
 
 | Package | Version | Note |
 |---|---|---|
-| lclayout | 0.0.18 | layout generator for later cells |
+| lclayout | 0.0.18 | layout generator for the two-row CMOS parts |
 | klayout | 0.29.12 | lclayout 0.0.18 stops in its notch filler on KLayout 0.30 |
 | numpy, scipy | 2.4.6, 1.17.1 | fitting and characterisation |
 | pytest | 9.2.0 | unit tests |
 
-Every package is served at the version pinned.
-
-## Cells
-
-| Cell | Function | Status |
-|---|---|---|
-| `ubx_buf` | Y = A | layout, LEF, CDL, Verilog (function only), signed off except Liberty |
-
-The other cells, the prescaler and the test row are listed in `signoff/pending` until they are built.
-
 ## Layout
 
-Each cell has a hand-written schematic `cells/NAME.spice` (the LVS reference) and a layout plan `cells/NAME.toml` that orders its devices into rows. `ubrix/layout/cell.py` draws the rows with klayout.db from the kit's rule values and adds rails, taps, wells, bias tracks and Metal2 pins from `ubrix/template.py`. `ubrix/layout/lclayout_driver.py` is the lclayout route. Each cell's layout plan names the route that drew it.
+Each cell has a schematic `cells/NAME.spice`, written with the kit's device names (the LVS reference), and a layout plan `cells/NAME.toml` that orders its devices into rows and names the route that draws it. `ubrix/layout/cell.py` draws the rows with klayout.db from the kit's rule values and adds rails, taps, wells, bias tracks and Metal2 pins from `ubrix/template.py`. `ubrix/layout/lclayout_driver.py` is the lclayout route. Every command stops on bad input with one line that names the file and the item, and a non-zero exit.
 
 See `doc/slice.md` for the slice and `doc/design_review.rst` for the review table.

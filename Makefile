@@ -5,7 +5,7 @@ PYTHON3 ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
-CELLS := ubx_buf
+CELLS := ubx_bias ubx_buf
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/ubrix_site.lef
@@ -42,13 +42,13 @@ cdl: $(CDL)
 build/gds/%.gds: cells/%.spice cells/%.toml $(LAYOUT_SRC) $(SETUP)
 	$(PYTHON) -m ubrix.layout.cell $*
 
-build/lef/%.lef: build/gds/%.gds ubrix/layout/lef_writer.py $(SETUP)
+build/lef/%.lef: build/gds/%.gds cells/%.spice ubrix/layout/lef_writer.py ubrix/views/pins.py $(SETUP)
 	$(PYTHON) -m ubrix.layout.lef_writer $*
 
 build/lef/ubrix_site.lef: ubrix/template.py ubrix/layout/lef_writer.py $(SETUP)
 	$(PYTHON) -c "from ubrix.layout.lef_writer import write_site; write_site('$@')"
 
-$(CDL): $(CELLS:%=cells/%.spice) ubrix/views/cdl.py ubrix/netlist.py $(SETUP)
+$(CDL): $(CELLS:%=cells/%.spice) ubrix/views/cdl.py ubrix/views/pins.py ubrix/netlist.py $(SETUP)
 	$(PYTHON) -m ubrix.views.cdl $@ $(CELLS)
 
 # COMMITTED VIEWS
@@ -60,9 +60,13 @@ views: all
 review: $(SETUP)
 	$(PYTHON) -m ubrix.char.runner benches/review/*.sp
 
-# IDEAL BIAS FIXTURE OF signoff/ubrix.toml
-bias: $(SETUP)
-	$(PYTHON) -m benches.bias_fixture
+# EXTRACTED NETLISTS, THE ONES THAT signoff SIMULATES
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	signoff extract signoff/ubrix.toml $*
+
+# IDEAL VBN OF signoff/ubrix.toml, FROM THE EXTRACTED ubx_bias
+bias: build/extracted/ubx_bias.spice $(SETUP)
+	$(PYTHON) -m benches.bias_fixture ubx_bias
 
 # TESTS
 # signoff exits 0 on SIGNOFF OPEN, when every failure is on the pending list, which is printed last.

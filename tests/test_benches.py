@@ -1,26 +1,304 @@
+import re
+import shutil
+import tomllib
+from pathlib import Path
+
 import pytest
 
-from benches.bias_fixture import linear_fit
+from benches import bias_fixture
+from ubrix.char import fixture, runner
+from ubrix.cli import guarded
+from ubrix.errors import UbrixError, UsageError
 
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "bias_fixture"
+TYP, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    """The bench pointed at a copy of a case configuration, an empty extraction folder and runs under tmp_path."""
+    def configure(name):
+        config = tmp_path / name
+        shutil.copy(CASES / name, config)
+        monkeypatch.setattr(bias_fixture, "CONFIG", config)
+        return config
+
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    monkeypatch.setattr(bias_fixture, "EXTRACTED", extracted)
+    monkeypatch.setattr(bias_fixture, "RUNS", tmp_path / "runs")
+    return configure
+
+
+def fails(argv, capsys):
+    """Exit status and the one stderr line of a run through the project's guard."""
+    code = guarded("benches.bias_fixture", bias_fixture.main, argv)
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1
+    return code, lines[0]
+
+
+# FIT
 
 def test_fit_through_two_corners_matches_hand_values():
-    points = [(1.08, {"vbp_v": 0.0948}), (1.2, {"vbp_v": 0.2735})]
-    slope, offset = linear_fit(points, "vbp_v")
-    assert slope == pytest.approx((0.2735 - 0.0948) / 0.12)
-    assert slope * 1.08 + offset == pytest.approx(0.0948)
-    assert slope * 1.2 + offset == pytest.approx(0.2735)
+    # slope (0.4790 - 0.5110) / (1.2 - 1.08) = -0.032 / 0.12, offset 0.5110 + 1.08 * 0.032 / 0.12
+    slope, offset = bias_fixture.linear_fit([(1.08, 0.5110), (1.2, 0.4790)])
+    assert slope == pytest.approx(-0.266667, abs=1e-6)
+    assert offset == pytest.approx(0.7990, abs=1e-6)
 
 
-def test_fit_does_not_depend_on_corner_order():
-    points = [(1.2, {"v": 0.3}), (1.08, {"v": 0.1})]
-    assert linear_fit(points, "v") == pytest.approx(linear_fit(points[::-1], "v"))
+def test_fit_gives_the_same_line_with_the_corners_swapped():
+    slope, offset = bias_fixture.linear_fit([(1.2, 0.4790), (1.08, 0.5110)])
+    assert slope == pytest.approx(-0.266667, abs=1e-6)
+    assert offset == pytest.approx(0.7990, abs=1e-6)
 
 
-def test_fit_of_a_missing_figure_fails():
-    with pytest.raises(KeyError):
-        linear_fit([(1.08, {}), (1.2, {})], "vbn_v")
+def test_fit_rising_with_vdd():
+    # (0.52 - 0.40) / 0.12 = 1, 0.40 - 1.08
+    assert bias_fixture.linear_fit([(1.08, 0.40), (1.2, 0.52)]) == pytest.approx((1.0, -0.68))
+    assert bias_fixture.linear_fit([(1.2, 0.52), (1.08, 0.40)]) == pytest.approx((1.0, -0.68))
 
 
 def test_fit_of_one_supply_fails():
-    with pytest.raises(ZeroDivisionError):
-        linear_fit([(1.2, {"v": 0.1}), (1.2, {"v": 0.2})], "v")
+    with pytest.raises(bias_fixture.BiasError, match="both corners run at 1.2 V"):
+        bias_fixture.linear_fit([(1.2, 0.47), (1.2, 0.48)])
+
+
+@pytest.mark.parametrize("slope, offset, text", [
+    (-0.268451, 0.801063, "0.801063 - 0.268451*vdd"),
+    (0.25, -0.1, "-0.100000 + 0.250000*vdd"),
+])
+def test_expression_reads_back_at_both_supplies(slope, offset, text):
+    assert bias_fixture.expression(slope, offset) == text
+    for vdd in (1.08, 1.2):
+        assert fixture.evaluate(text, vdd) == pytest.approx(slope * vdd + offset, abs=1e-6)
+
+
+@pytest.mark.parametrize("points", [
+    {TYP: (1.2, 0.5 + 4.9e-6), SLOW: (1.08, 0.5)},
+    {SLOW: (1.08, 0.5), TYP: (1.2, 0.5 - 4.9e-6)},
+])
+def test_expression_within_the_fit_tolerance_passes(points):
+    bias_fixture.check_fit("0.5 + 0*vdd", points)
+
+
+@pytest.mark.parametrize("points, corner", [
+    ({TYP: (1.2, 0.5 + 5.1e-6), SLOW: (1.08, 0.5)}, TYP),
+    ({TYP: (1.2, 0.5), SLOW: (1.08, 0.5 - 5.1e-6)}, SLOW),
+    ({SLOW: (1.08, 0.5 + 5.1e-6), TYP: (1.2, 0.5)}, SLOW),
+])
+def test_expression_past_the_fit_tolerance_fails(points, corner):
+    with pytest.raises(bias_fixture.BiasError, match=f"{corner}: '0.5 \\+ 0\\*vdd' gives VBN [+-]5.1 uV off"):
+        bias_fixture.check_fit("0.5 + 0*vdd", points)
+
+
+# RAIL MARGIN
+
+@pytest.mark.parametrize("vbn", [0.0501, 0.6, 1.1499])
+def test_vbn_just_inside_the_margin_passes(vbn):
+    bias_fixture.reachable(TYP, 1.2, vbn)
+
+
+@pytest.mark.parametrize("vbn", [0.0499, 0.05, 1.15, 1.1501, 0.0, 1.2, -0.1, 1.34])
+def test_vbn_at_or_past_the_margin_fails(vbn):
+    with pytest.raises(bias_fixture.BiasError, match=f"{TYP}: VBN is .* not more than 50 mV inside the rails"):
+        bias_fixture.reachable(TYP, 1.2, vbn)
+
+
+def test_margin_follows_the_corner_supply():
+    bias_fixture.reachable(SLOW, 1.08, 1.0299)
+    with pytest.raises(bias_fixture.BiasError, match=SLOW):
+        bias_fixture.reachable(SLOW, 1.08, 1.0301)
+
+
+# CONFIGURATION REWRITE
+
+def test_rewrite_replaces_the_line_and_its_comment(tmp_path):
+    config = tmp_path / "ubrix.toml"
+    shutil.copy(CASES / "library.toml", config)
+    before = config.read_text().splitlines()
+
+    bias_fixture.rewrite(config, "0.801063 - 0.268451*vdd", "Generated by `make bias`.")
+
+    after = config.read_text().splitlines()
+    index = before.index('bias = {VBN = "0.8 - 0.25*vdd"}')
+    assert after[index - 1:index + 1] == ["# Generated by `make bias`.", 'bias = {VBN = "0.801063 - 0.268451*vdd"}']
+    assert after[:index - 1] == before[:index - 1] and after[index + 1:] == before[index + 1:]
+    assert fixture.bias_table(config) == {"VBN": "0.801063 - 0.268451*vdd"}
+
+
+def test_rewrite_twice_keeps_one_comment_line(tmp_path):
+    config = tmp_path / "ubrix.toml"
+    shutil.copy(CASES / "library.toml", config)
+    bias_fixture.rewrite(config, "0.7 - 0.2*vdd", "first")
+    bias_fixture.rewrite(config, "0.6 - 0.1*vdd", "second")
+    text = config.read_text()
+    assert "# first" not in text and text.count("# second\nbias = ") == 1
+
+
+def test_rewrite_replaces_a_comment_of_two_lines(tmp_path):
+    config = tmp_path / "ubrix.toml"
+    shutil.copy(CASES / "two_comment_lines.toml", config)
+    bias_fixture.rewrite(config, "0.7 - 0.2*vdd", "new")
+    assert config.read_text().splitlines()[3:5] == ["# new", 'bias = {VBN = "0.7 - 0.2*vdd"}']
+    assert "VBP" not in config.read_text()
+
+
+def test_rewrite_adds_a_comment_where_there_was_none(tmp_path):
+    config = tmp_path / "ubrix.toml"
+    shutil.copy(CASES / "no_comment.toml", config)
+    bias_fixture.rewrite(config, "0.7 - 0.2*vdd", "new")
+    assert config.read_text().splitlines()[3:6] == ["", "# new", 'bias = {VBN = "0.7 - 0.2*vdd"}']
+
+
+@pytest.mark.parametrize("name, count", [
+    ("no_bias_line.toml", 0),
+    ("two_bias_lines.toml", 2),
+    ("bias_line_in_cell_only.toml", 0),
+    ("two_nets.toml", 0),
+])
+def test_rewrite_without_exactly_one_bias_line_fails(tmp_path, name, count):
+    config = tmp_path / name
+    shutil.copy(CASES / name, config)
+    before = config.read_text()
+    with pytest.raises(bias_fixture.BiasError, match=rf"{name}: {count} lines of the form bias = .* not exactly one"):
+        bias_fixture.rewrite(config, "0.7 - 0.2*vdd", "new")
+    assert config.read_text() == before
+
+
+def test_rewrite_of_a_bad_expression_leaves_the_file(tmp_path):
+    config = tmp_path / "ubrix.toml"
+    shutil.copy(CASES / "library.toml", config)
+    before = config.read_text()
+    with pytest.raises(UbrixError, match="ubrix.toml"):
+        bias_fixture.rewrite(config, "0.7 - 0.2*vcc", "new")
+    with pytest.raises(UbrixError, match="ubrix.toml.*does not read back"):
+        bias_fixture.rewrite(config, '0.7"', "new")
+    assert config.read_text() == before
+
+
+# COMMAND FAILURES
+
+def test_unknown_cell_fails(bench, capsys):
+    bench("library.toml")
+    assert fails(["nocell"], capsys) == (
+        2, "benches.bias_fixture: error: "
+           f"{bias_fixture.CONFIG}: unknown cell nocell, the library holds ubx_bias, ubx_buf")
+
+
+def test_missing_extracted_netlist_fails(bench, capsys):
+    bench("library.toml")
+    code, line = fails([], capsys)
+    assert code == 2
+    assert "extracted/ubx_bias.spice: no extracted netlist, run `signoff extract" in line
+    assert line.endswith(" ubx_bias` first")
+
+
+def test_missing_schematic_fails(bench, capsys):
+    bench("faulty_cells.toml")
+    code, line = fails(["--schematic", "absent_bias"], capsys)
+    assert code == 2
+    assert line.endswith("tests/cases/bias_fixture/cells/absent_bias.spice: no schematic netlist for absent_bias")
+
+
+@pytest.mark.parametrize("argv", [["--fast"], ["ubx_bias", "ubx_buf"], ["-s"]])
+def test_bad_arguments_fail(bench, capsys, argv):
+    bench("library.toml")
+    assert fails(argv, capsys) == (2, f"benches.bias_fixture: error: {bias_fixture.USAGE}")
+    with pytest.raises(UsageError):
+        bias_fixture.main(argv)
+
+
+@pytest.mark.parametrize("name, detail", [
+    ("no_bias_line.toml", "0 lines of the form"),
+    ("bias_line_in_cell_only.toml", "0 lines of the form"),
+    ("two_bias_lines.toml", "not a TOML file"),
+    ("garbled.toml", "not a TOML file"),
+])
+def test_configuration_without_one_bias_line_fails_before_simulating(bench, capsys, name, detail):
+    bench(name)
+    code, line = fails(["--schematic"], capsys)
+    assert code == 2 and name in line and detail in line
+    assert not bias_fixture.RUNS.exists()
+
+
+def test_missing_configuration_fails(bench, capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr(bias_fixture, "CONFIG", tmp_path / "none.toml")
+    code, line = fails(["--schematic"], capsys)
+    assert code == 2 and line.endswith("none.toml: no such file")
+
+
+@pytest.mark.parametrize("cell, detail", [
+    ("no_vbn", "no_vbn has no VBN port"),
+    ("extra_port", "extra_port has port VBP, which the bias bench does not drive"),
+])
+def test_cell_the_bench_cannot_drive_fails(bench, capsys, cell, detail):
+    bench("faulty_cells.toml")
+    code, line = fails(["--schematic", cell], capsys)
+    assert code == 2 and line.endswith(f"tests/cases/bias_fixture/cells/{cell}.spice: {detail}")
+
+
+def test_netlist_without_the_cell_fails(bench, capsys):
+    bench("faulty_cells.toml")
+    shutil.copy(CASES / "cells" / "no_vbn.spice", bias_fixture.EXTRACTED / "rail_bias.spice")
+    code, line = fails(["rail_bias"], capsys)
+    assert code == 2 and line.endswith("extracted/rail_bias.spice: no .subckt rail_bias")
+
+
+def test_vbn_at_a_rail_fails_and_leaves_the_configuration(bench, capsys):
+    config = bench("faulty_cells.toml")
+    before = config.read_text()
+    code, line = fails(["--schematic", "rail_bias"], capsys)
+    assert code == 2
+    assert re.fullmatch(rf"benches.bias_fixture: error: {TYP}: VBN is -?0\.0000 V with VDD at 1.2 V, "
+                        "not more than 50 mV inside the rails, so the diode does not set it", line)
+    assert config.read_text() == before
+
+
+def test_vbn_above_the_supply_fails(bench, capsys):
+    bench("faulty_cells.toml")
+    code, line = fails(["--schematic", "open_bias"], capsys)
+    assert code == 2 and f"{TYP}: VBN is 1." in line and "inside the rails" in line
+
+
+def test_simulation_that_stops_fails(bench, capsys):
+    bench("faulty_cells.toml")
+    code, line = fails(["--schematic", "missing_model"], capsys)
+    assert code == 2
+    assert line.startswith(f"benches.bias_fixture: error: missing_model at {TYP}: ngspice failed")
+
+
+def test_bias_error_is_a_project_error():
+    assert issubclass(bias_fixture.BiasError, UbrixError)
+
+
+# REAL RUNS
+
+def test_schematic_vbn_is_the_diode_voltage(bench, capsys, tmp_path):
+    config = bench("library.toml")
+    assert bias_fixture.main(["--schematic"]) in (None, 0)
+    out = capsys.readouterr().out
+    vbn = {corner: float(re.search(rf"^{corner}\.vbn_v = (\S+)$", out, re.M).group(1)) for corner in (TYP, SLOW)}
+
+    diode = runner.run((CASES / "diode_typ.sp").read_text(), want=["vgs"], folder=tmp_path / "diode")["vgs"]
+    assert abs(vbn[TYP] - diode) < 0.002
+    assert 0.3 < vbn[TYP] < vbn[SLOW] < 0.7
+
+    table = tomllib.loads(config.read_text())["library"]["bias"]
+    assert list(table) == ["VBN"]
+    assert fixture.evaluate(table["VBN"], 1.2) == pytest.approx(vbn[TYP], abs=5e-6)
+    assert fixture.evaluate(table["VBN"], 1.08) == pytest.approx(vbn[SLOW], abs=5e-6)
+    comment = config.read_text().splitlines()[8]
+    assert comment.startswith("# Generated by `python -m benches.bias_fixture --schematic ubx_bias` from the "
+                              "schematic ubx_bias, exact at these two corners only")
+    assert f"{vbn[TYP]:.4f} V at {TYP}" in comment and f"{vbn[SLOW]:.4f} V at {SLOW}" in comment
+
+
+def test_default_run_reads_the_extracted_netlist(bench, capsys):
+    config = bench("library.toml")
+    shutil.copy(ROOT / "cells" / "ubx_bias.spice", bias_fixture.EXTRACTED / "ubx_bias.spice")
+    assert bias_fixture.main([]) in (None, 0)
+    assert str(bias_fixture.EXTRACTED) in (bias_fixture.RUNS / f"bias_{TYP}" / "deck.sp").read_text()
+    comment = config.read_text().splitlines()[8]
+    assert comment.startswith("# Generated by `make bias` from the extracted ubx_bias, exact at these two corners only")

@@ -1,10 +1,11 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ubrix.errors import UbrixError
 
 KIT_MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
+RESISTOR_MODELS = {"rppd"}
 
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -39,13 +40,32 @@ class Device:
 
 
 @dataclass
+class Resistor:
+    """A straight kit resistor: two ends and the net of the well or substrate under it."""
+
+    name: str
+    ends: tuple
+    bulk: str
+    model: str
+    w: float  # um
+    l: float  # um, the body between the heads
+
+    kind = "r"
+
+
+@dataclass
 class Subckt:
     name: str
     ports: list
-    devices: list
+    devices: list  # MOS
+    resistors: list = field(default_factory=list)
+
+    @property
+    def elements(self):
+        return self.devices + self.resistors
 
     def device(self, name):
-        for device in self.devices:
+        for device in self.elements:
             if device.name == name:
                 return device
         raise NetlistError(f"{self.name}: no device {name}")
@@ -116,7 +136,8 @@ def read_subckt(path, name=None):
         elif current is None:
             raise NetlistError(f"{path}: '{line}' lies outside any .subckt")
         elif head[0] in "xm":
-            current.devices.append(_read_device(path, words))
+            device = _read_device(path, words)
+            (current.resistors if isinstance(device, Resistor) else current.devices).append(device)
         else:
             raise NetlistError(f"{path}: cannot read '{line}'")
     if current is not None:
@@ -126,9 +147,9 @@ def read_subckt(path, name=None):
     if name not in found:
         raise NetlistError(f"{path}: no subcircuit {name}")
     subckt = found[name]
-    if not subckt.devices:
+    if not subckt.elements:
         raise NetlistError(f"{path}: subcircuit {name} has no devices")
-    names = [d.name for d in subckt.devices]
+    names = [d.name for d in subckt.elements]
     twice = sorted({n for n in names if names.count(n) > 1})
     if twice:
         raise NetlistError(f"{path}: device {twice[0]} is defined twice")
@@ -146,11 +167,13 @@ def _read_device(path, words):
             params[key.lower()] = value
         else:
             nodes.append(word)
+    if nodes and nodes[-1] in RESISTOR_MODELS:
+        return _read_resistor(path, words[0], nodes, params)
     if len(nodes) != 5:
         raise NetlistError(f"{path}: {words[0]} needs four nets and a model")
     model = nodes[4]
     if model not in KIT_MODELS:
-        raise NetlistError(f"{path}: {words[0]} uses {model}, not a kit MOS model")
+        raise NetlistError(f"{path}: {words[0]} uses {model}, not a kit MOS model or resistor")
     for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"{path}: {words[0]} has no {key}")
@@ -158,15 +181,37 @@ def _read_device(path, words):
     if not ng.isdigit() or int(ng) < 1 or not multiplier.isdigit() or int(multiplier) < 1:
         raise NetlistError(f"{path}: {words[0]} has ng={ng} m={multiplier}, not positive whole numbers")
     count = int(multiplier)
+    sizes = _sizes(path, words[0], params)
+    return Device(words[0], nodes[0], nodes[1], nodes[2], nodes[3], model,
+                  round(sizes["w"] * count, 6), sizes["l"], int(ng) * count)
+
+
+def _sizes(path, name, params):
     sizes = {}
     for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"{path}: {name} has no {key}")
         try:
             size = round(parse_value(params[key]) * 1e6, 6)
         except NetlistError:
-            raise NetlistError(f"{path}: {words[0]} has {key}={params[key]}, not a SPICE number") from None
+            raise NetlistError(f"{path}: {name} has {key}={params[key]}, not a SPICE number") from None
         # Sizes that round to zero at 1 pm are refused along with negative ones.
         if size <= 0:
-            raise NetlistError(f"{path}: {words[0]} has {key}={params[key]}, not a positive size")
+            raise NetlistError(f"{path}: {name} has {key}={params[key]}, not a positive size")
         sizes[key] = size
-    return Device(words[0], nodes[0], nodes[1], nodes[2], nodes[3], model,
-                  round(sizes["w"] * count, 6), sizes["l"], int(ng) * count)
+    return sizes
+
+
+def _read_resistor(path, name, nodes, params):
+    if len(nodes) != 4:
+        raise NetlistError(f"{path}: {name} needs two ends, a bulk net and the model")
+    for key, value in params.items():
+        if key in ("w", "l"):
+            continue
+        if (key, value) in (("b", "0"), ("m", "1")):
+            continue
+        raise NetlistError(f"{path}: {name} has {key}={value}; only straight single resistors (b=0, m=1) are drawn")
+    if nodes[0] == nodes[1]:
+        raise NetlistError(f"{path}: {name} has both ends on {nodes[0]}")
+    sizes = _sizes(path, name, params)
+    return Resistor(name, (nodes[0], nodes[1]), nodes[2], nodes[3], sizes["w"], sizes["l"])

@@ -20,7 +20,8 @@ RAILS = {"VSS": 0.0, "VDD": HEIGHT}
 
 # BIAS TRACKS
 BIAS_WIDTH = 0.20  # Metal3
-BIAS_TRACKS = {"VBN": 2, "VBP": 30}  # track index from the VSS edge
+# VBP went with the PMOS loads: the rppd loads of ubx_buf swing 400 mV with no bias net of their own.
+BIAS_TRACKS = {"VBN": 2}  # track index from the VSS edge
 
 # SIGNAL PINS
 PIN_WIDTH = 0.20  # Metal2, on vertical tracks at site centres

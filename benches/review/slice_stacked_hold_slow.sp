@@ -1,15 +1,15 @@
-* stacked latch, hold with D opposite at the slow corner: 0.9 um fingers against 2 um fingers
+* stacked latch with rppd loads, hold with D opposite at the slow corner: 0.9 um fingers against 2 um fingers
 .param vdd=1.08 vsw=0.4 wp=8.1u wc=9u np=9 nc=10 wt=23.4u nt=26
 .lib cornerMOSlv.lib mos_ss
+.lib cornerRES.lib res_wcs
 .temp 125
 .include fixture.inc
 
 vdd vdd 0 {vdd}
 vbn vbn 0 {vbn_fixture(vdd)}
-vbp vbp 0 {vbp_fixture(vdd)}
 xt tail vbn 0 0 sg13_lv_nmos w={wt} l=0.5u ng={nt}
-xl1 qn vbp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl2 q vbp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl1 qn vdd vdd rppd w=0.5u l=2.41u
+xl2 q vdd vdd rppd w=0.5u l=2.41u
 cq q 0 5f
 cqn qn 0 5f
 

@@ -6,6 +6,7 @@ from ubrix import template
 from ubrix.cli import guarded
 from ubrix.errors import UsageError
 from ubrix.layout.finisher import Finisher
+from ubrix.layout.resistors import ResistorGrid, build_resistor_row, draw_resistor_row
 from ubrix.layout.rows import (Grid, LayoutError, Rect, build_row, choose_contacts, draw_row, gate_pad,
                                nm, strap_ends)
 from ubrix.netlist import read_subckt
@@ -50,11 +51,11 @@ def check_plan(plan, subckt):
     for name in dict.fromkeys(listed):
         if listed.count(name) > 1:
             raise LayoutError(f"{where}: device {name} is placed {listed.count(name)} times")
-    known = {device.name for device in subckt.devices}
+    known = {device.name for device in subckt.elements}
     for name in listed:
         if name not in known:
             raise LayoutError(f"{where}: device {name} is not in the schematic of {subckt.name}")
-    for device in subckt.devices:
+    for device in subckt.elements:
         if device.name not in listed:
             raise LayoutError(f"{where}: device {device.name} of {subckt.name} is in no row")
 
@@ -66,10 +67,24 @@ class CellLayout:
         check_plan(plan, self.subckt)
         self.plan = plan
         self.grid = Grid(rules)
+        self.resistor_grid = ResistorGrid(rules)
         self.shapes = []
         self.pins = {}
-        self.rows = [build_row([self.subckt.device(d) for d in names], self.grid) for names in plan["rows"]]
+        self.ties = []
+        self.rows = [self._build_row(names) for names in plan["rows"]]
         self.height = nm(template.HEIGHT)
+
+    def _build_row(self, names):
+        elements = [self.subckt.device(name) for name in names]
+        kinds = {element.kind == "r" for element in elements}
+        if len(kinds) != 1:
+            raise LayoutError(f"{self.name}: a row holds transistors or resistors, not both: {', '.join(names)}")
+        if kinds.pop():
+            return build_resistor_row(elements, self.resistor_grid)
+        return build_row(elements, self.grid)
+
+    def _x(self, row, index):
+        return row.diffusion_x(self.resistor_grid if row.kind == "r" else self.grid, index)
 
     # GATE NETS
     def check_gates(self):
@@ -82,15 +97,28 @@ class CellLayout:
                     raise LayoutError(f"{self.name}: gate {net} is in rows {seen[net]} and {level}; "
                                       "a gate net that crosses rows is not wired by this drawer")
                 seen[net] = level
+                if net in RAILS:
+                    raise LayoutError(f"{self.name}: gate {net} sits on a rail, which this drawer does not wire to a gate")
+                if net in diffusions and net in BIAS:
+                    continue
                 if net in diffusions:
-                    raise LayoutError(f"{self.name}: gate {net} is also a diffusion net; "
-                                      "a gate tied to a drain is not wired by this drawer")
+                    if net not in row.diffusions:
+                        raise LayoutError(f"{self.name}: gate {net} is a diffusion net of another row; "
+                                          "a gate tied to a drain is wired only within its own row")
+                    continue
                 if net not in self.subckt.ports:
                     raise LayoutError(f"{self.name}: gate {net} is an inner net, which this drawer leaves open")
 
     # STRAP DIRECTIONS
     def assign_straps(self):
         for level, row in enumerate(self.rows):
+            if row.kind == "r":
+                self._resistor_straps(level, row)
+                continue
+            bias = [net for net in row.diffusions if net in BIAS]
+            if bias:
+                raise LayoutError(f"{self.name}: {bias[0]} is a diffusion net in row {level}; "
+                                  "only a resistor end reaches a bias track in this drawer")
             below = {n for r in self.rows[:level] for n in r.diffusions}
             above = {n for r in self.rows[level + 1:] for n in r.diffusions}
             for index, net in enumerate(row.diffusions):
@@ -109,20 +137,44 @@ class CellLayout:
                 raise LayoutError(f"VSS diffusion in row {level}, which does not touch the VSS rail")
             if level != len(self.rows) - 1 and "VDD" in row.diffusions:
                 raise LayoutError(f"VDD diffusion in row {level}, which does not touch the VDD rail")
-            choose_contacts(row)
+            choose_contacts(row, self.grid)
         top = self.rows[-1]
         for index, net in enumerate(top.diffusions):
-            if top.straps[index] == "up" and net != "VDD":
+            if top.kind != "r" and top.straps[index] == "up" and net != "VDD":
                 raise LayoutError(f"{self.name}: {net} in the top row meets no row above it, "
                                   "and this drawer has no bus above the top row")
+
+    def _resistor_straps(self, level, row):
+        if level != len(self.rows) - 1:
+            raise LayoutError(f"{self.name}: the resistor row {level} must be the top row, in the NWell band")
+        for index, net in enumerate(row.diffusions):
+            if net == "VDD":
+                direction = "up"
+            elif net in BIAS:
+                direction = "bias"
+            elif net == "VSS" or level == 0:
+                raise LayoutError(f"{self.name}: resistor end {net} in row {level} reaches no rail or row")
+            else:
+                direction = "down"
+            row.straps[index] = direction
 
     # HORIZONTAL PLACEMENT
     def place_x(self):
         margin = max(self.grid.activ_space // 2 + 5, self.grid.m1_space // 2 + 5)
-        widest = max(row.span(self.grid) for row in self.rows)
-        self.width = nm(template.slice_width((widest + 2 * margin) / 1000))
+        # resistor layers keep half the EXTBlock space from the slice edge, for whatever abuts there
+        resistor_margin = self.resistor_grid.overhang + max(self.resistor_grid.extblock_space // 2 + 5, margin)
+        extents = []
         for row in self.rows:
-            row.x0 = ((self.width - row.span(self.grid)) // 2) // 5 * 5
+            if row.kind == "r":
+                extents.append(row.span(self.resistor_grid) + 2 * resistor_margin)
+            else:
+                extents.append(row.extent(self.grid) + 2 * margin)
+        self.width = nm(template.slice_width(max(extents) / 1000))
+        for row in self.rows:
+            if row.kind == "r":
+                row.x0 = ((self.width - row.span(self.resistor_grid)) // 2) // 5 * 5
+            else:
+                row.x0 = ((self.width - row.extent(self.grid)) // 2) // 5 * 5 + row.lead
 
     # BUSES
     def channel_nets(self, channel):
@@ -132,17 +184,20 @@ class CellLayout:
             lower = self.rows[channel - 1]
             for index, net in enumerate(lower.diffusions):
                 if lower.straps[index] == "up" and net not in RAILS:
-                    nets.setdefault(net, []).append(lower.diffusion_x(self.grid, index))
+                    nets.setdefault(net, []).append(self._x(lower, index))
         if channel < len(self.rows):
             upper = self.rows[channel]
             for index, net in enumerate(upper.diffusions):
                 if upper.straps[index] == "down" and net not in RAILS:
-                    nets.setdefault(net, []).append(upper.diffusion_x(self.grid, index))
+                    nets.setdefault(net, []).append(self._x(upper, index))
         return nets
 
-    def bus_tracks(self, nets):
+    def bus_tracks(self, nets, tied=()):
         half = self.grid.strap // 2
-        spans = sorted((min(xs) - half, max(xs) + half, net) for net, xs in nets.items())
+        # a tied net's bus takes a Via1 over its strap, so it runs on past the strap by the via's end
+        via = self.grid.via1 // 2 + self.grid.via1_end
+        spans = sorted((min(xs) - (via if net in tied else half), max(xs) + (via if net in tied else half), net)
+                       for net, xs in nets.items())
         tracks = []
         for start, end, net in spans:
             for track in tracks:
@@ -160,6 +215,8 @@ class CellLayout:
         rail_top = nm(template.RAIL_WIDTH) // 2
         self.channels = []
         first = self.rows[0]
+        if first.kind == "r":
+            raise LayoutError(f"{self.name}: a resistor row cannot be the first row")
         y0 = rail_top + grid.m1_space + grid.pad_bottom
         if first.kind == "n":
             y0 = max(y0, nm(template.PSD_TAP) + grid.psd_to_ngate)
@@ -172,7 +229,8 @@ class CellLayout:
         self.channels.append([])
         for level in range(1, len(self.rows)):
             lower, upper = self.rows[level - 1], self.rows[level]
-            tracks = self.bus_tracks(self.channel_nets(level))
+            lower_ties = {net for net in lower.contacts if net in lower.diffusions and net not in BIAS}
+            tracks = self.bus_tracks(self.channel_nets(level), lower_ties)
             strap_top = strap_ends(lower, grid)[1]
             bus_bottom = strap_top + grid.m1_space
             buses = []
@@ -180,6 +238,17 @@ class CellLayout:
                 y = bus_bottom + k * (grid.bus + grid.m1_space)
                 buses.append((y, y + grid.bus, track))
             top_metal = buses[-1][1] if buses else strap_top
+            if upper.kind == "r":
+                if lower.kind != "n":
+                    raise LayoutError(f"{self.name}: a resistor row sits only above NMOS rows in this drawer")
+                pad_low = strap_ends(upper, grid)[0] - upper.y0
+                resistor = self.resistor_grid
+                y0 = max(top_metal + grid.m1_space - pad_low,
+                         lower.top + grid.endcap + resistor.salblock_over_poly + resistor.salblock_to_poly,
+                         nm(template.NWELL_Y) + resistor.overhang)
+                upper.y0 = _up5(y0)
+                self.channels.append(buses)
+                continue
             y0 = top_metal + grid.m1_space + grid.pad_bottom
             y0 = max(y0, lower.top + grid.endcap + grid.poly_space + grid.bar_bottom)
             if lower.kind == "n" and upper.kind == "p":
@@ -201,6 +270,8 @@ class CellLayout:
         limits = [self.height - rail_top - grid.m1_space - (strap_ends(last, grid)[1] - last.y0) + last.width]
         if last.kind == "p":
             limits.append(nm(template.PSD_TOP) - grid.psd_over_pgate)
+        if last.kind == "r":
+            limits.append(nm(template.PSD_TOP) - self.resistor_grid.overhang)
         if nm(template.PSD_TOP) > ntap_bottom - grid.psd_to_ntap:
             raise LayoutError("the pSD band reaches the ntap strip")
         if last.top > min(limits):
@@ -211,14 +282,20 @@ class CellLayout:
     def draw(self):
         grid = self.grid
         for row in self.rows:
-            self.shapes.extend(draw_row(row, grid))
+            if row.kind == "r":
+                self.shapes.extend(draw_resistor_row(row, self.resistor_grid))
+            else:
+                self.shapes.extend(draw_row(row, grid))
 
         # straps out to buses and rails
+        stubs = []
         for level, row in enumerate(self.rows):
             low, high = strap_ends(row, grid)
             for index, net in enumerate(row.diffusions):
-                x = row.diffusion_x(grid, index)
-                if row.straps[index] == "down":
+                x = self._x(row, index)
+                if row.straps[index] == "bias":
+                    stubs.append((net, x, (low + high) // 2))
+                elif row.straps[index] == "down":
                     target = 0 if net == "VSS" else self._bus_y(level, net)[1]
                     self._strap(x, target, low, net)
                 else:
@@ -234,10 +311,41 @@ class CellLayout:
             for net in row.contacts:
                 if net in BIAS:
                     finisher.bias_stub(net, *gate_pad(row, grid, net))
-        finisher.frame(pmos=any(row.kind == "p" for row in self.rows))
+        for net, x, y in stubs:
+            finisher.bias_stub(net, x, y)
+        self._ties(finisher)
+        finisher.frame()
         ports = [p for p in self.subckt.ports if p not in RAILS and p not in BIAS]
         finisher.signal_pins({port: self._connection(port) for port in ports})
         self.pins = finisher.pins
+
+    def _ties(self, finisher):
+        """Metal2 from the gate pad of a gate tied to its own row's drain up to that drain's bus."""
+        grid = self.grid
+        for level, row in enumerate(self.rows):
+            for net in row.contacts:
+                if net in BIAS or net not in row.diffusions:
+                    continue
+                x, y = gate_pad(row, grid, net)
+                start, end, bus_y = self._bus_span(level + 1, net)
+                margin = grid.via1 // 2 + grid.via1_end
+                if not start + margin <= x <= end - margin:
+                    raise LayoutError(f"{self.name}: gate {net}'s contact at x = {x / 1000:.3f} um lies off its "
+                                      f"bus ({start / 1000:.3f} to {end / 1000:.3f} um), so the tie is not drawn")
+                finisher.via1(x, y, net)
+                finisher.via1(x, bus_y, net)
+                reach = grid.via1 // 2 + grid.m2_end
+                half = grid.m2_line // 2
+                self.shapes.append(Rect("Metal2", x - half, y - reach, x + half, bus_y + reach, net))
+                self.ties.append((net, x))
+
+    def _bus_span(self, channel, net):
+        if channel < len(self.channels):
+            for y0, y1, track in self.channels[channel]:
+                for start, end, other in track:
+                    if other == net:
+                        return start, end, (y0 + y1) // 2
+        raise LayoutError(f"{self.name}: gate {net} is tied to a drain with no bus above its row")
 
     def _bus_y(self, channel, net):
         for y0, y1, track in self.channels[channel]:

@@ -39,7 +39,7 @@ class Finisher:
         self.shapes.append(Rect("Metal2", x - half, low, x + half, high, net))
 
     # RAILS, TAPS, WELLS, BIAS TRACKS
-    def frame(self, pmos):
+    def frame(self):
         grid = self.grid
         width, height = self.width, self.height
         rail = nm(template.RAIL_WIDTH) // 2
@@ -59,9 +59,9 @@ class Finisher:
                     continue
                 self.shapes.append(Rect("Cont", x - half, y - half, x + half, y + half, net))
         self.shapes.append(Rect("pSD", 0, -nm(template.PSD_TAP), width, nm(template.PSD_TAP)))
-        if pmos:
-            self.shapes.append(Rect("NWell", 0, nm(template.NWELL_Y), width, height + tap + inset))
-            self.shapes.append(Rect("pSD", 0, nm(template.NWELL_Y), width, nm(template.PSD_TOP)))
+        # every slice has the band, so wells and implants meet at abutment and the ntap sits in NWell
+        self.shapes.append(Rect("NWell", 0, nm(template.NWELL_Y), width, height + tap + inset))
+        self.shapes.append(Rect("pSD", 0, nm(template.NWELL_Y), width, nm(template.PSD_TOP)))
 
         for net in template.BIAS_TRACKS:
             y = nm(template.bias_y(net))
@@ -110,18 +110,18 @@ class Finisher:
         for port in connections:
             if port.endswith("_N"):
                 continue
-            if port + "_N" not in connections:
-                raise LayoutError(f"port {port} has no complement")
-            pairs.append((port, port + "_N"))
+            # a port with no complement (a reference current, a CMOS pin) takes one track
+            pairs.append((port, port + "_N") if port + "_N" in connections else (port,))
         orphans = [p for p in connections if p.endswith("_N") and p[:-2] not in connections]
         if orphans:
             raise LayoutError(f"port {orphans[0]} has no true side")
         sites = self.width // nm(template.SITE)
         placed = [s for s in self.shapes if s.layer == "Metal2"]
-        for true, complement in pairs:
+        for pair in pairs:
             best = None
-            for track in range(sites - 1):
-                for order in ((true, complement), (complement, true)):
+            orders = (pair, pair[::-1]) if len(pair) == 2 else (pair,)
+            for track in range(sites - len(pair) + 1):
+                for order in orders:
                     trial, vias, cost = [], [], 0
                     for offset, net in enumerate(order):
                         x = nm(template.pin_track_x(track + offset))
@@ -131,8 +131,10 @@ class Finisher:
                         vias.append((via_x, via_y, net))
                     if self._fits(trial, placed) and self._fits(trial[2:], trial[:2]) and (best is None or cost < best[0]):
                         best = (cost, trial, vias)
+            if best is None and len(pair) == 1:
+                raise LayoutError(f"{self.name}: no Metal2 track for {pair[0]}")
             if best is None:
-                raise LayoutError(f"{self.name}: no pair of adjacent Metal2 tracks for {true} and {complement}")
+                raise LayoutError(f"{self.name}: no pair of adjacent Metal2 tracks for {pair[0]} and {pair[1]}")
             _, trial, vias = best
             for via_x, via_y, net in vias:
                 self.via1(via_x, via_y, net)

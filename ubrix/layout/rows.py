@@ -142,6 +142,8 @@ class Row:
     x0: int = 0
     straps: dict = field(default_factory=dict)  # diffusion index -> "up" or "down"
     contacts: dict = field(default_factory=dict)  # gate net -> diffusion index of its contact
+    lead: int = 0  # room left of the Activ for a gate contact past the row's end
+    trail: int = 0  # the same on the right
 
     @property
     def fingers(self):
@@ -149,6 +151,9 @@ class Row:
 
     def span(self, grid):
         return 2 * grid.end_diffusion + self.fingers * self.length + (self.fingers - 1) * grid.diffusion
+
+    def extent(self, grid):
+        return self.lead + self.span(grid) + self.trail
 
     def gate_x(self, grid, index):
         left = self.x0 + grid.end_diffusion + index * (self.length + grid.diffusion)
@@ -252,12 +257,14 @@ def gate_pad(row, grid, net):
 
 def strap_ends(row, grid):
     """Lowest and highest Metal1 of the diffusion straps, before they are run out to buses."""
+    if row.kind == "r":
+        return row.strap_ends(grid)
     contact_y = grid.contacts_along(row.width)
     return (row.y0 + contact_y[0] - grid.cont // 2 - grid.m1_end,
             row.y0 + contact_y[-1] + grid.cont // 2 + grid.m1_end)
 
 
-def choose_contacts(row):
+def choose_contacts(row, grid=None):
     """Put each gate net's contact under a diffusion whose strap leaves upwards, so the space below is free."""
     taken = set()
     for net in dict.fromkeys(row.gates):
@@ -268,8 +275,22 @@ def choose_contacts(row):
         for diffusion in range(indices[0], indices[-1] + 2):
             if row.straps.get(diffusion) == "up" and diffusion not in taken:
                 candidates.append(diffusion)
-        if not candidates:
+        if not candidates and grid is None:
             raise LayoutError(f"gate {net}: no diffusion beside its fingers leaves upwards, so its contact has no room")
+        if not candidates:
+            # a gate whose diffusions all leave downwards (a MOS capacitor) takes its contact past the row's end
+            pitch = row.length + grid.diffusion
+            reach = grid.pad // 2 + pitch - (row.diffusion_x(grid, 0) - row.x0)
+            if indices[0] == 0 and -1 not in taken:
+                row.contacts[net] = -1
+                row.lead = max(row.lead, _round5(reach))
+            elif indices[-1] == len(row.gates) - 1 and len(row.diffusions) not in taken:
+                row.contacts[net] = len(row.diffusions)
+                row.trail = max(row.trail, _round5(reach))
+            else:
+                raise LayoutError(f"gate {net}: no diffusion beside its fingers leaves upwards, so its contact has no room")
+            taken.add(row.contacts[net])
+            continue
         if net in template.BIAS_TRACKS:
             # bias stubs rise through the slice, so keep them at the row's nearer end, clear of the pin tracks
             last = len(row.diffusions) - 1

@@ -1,0 +1,7 @@
+[library]
+cells = ["ubx_bias"]
+schematic = "cells/{cell}.spice"
+
+[[cell]]
+name = "ubx_bias"
+bias = {VBN = "0.8 - 0.25*vdd"}

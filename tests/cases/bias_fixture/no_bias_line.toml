@@ -1,0 +1,4 @@
+[library]
+cells = ["ubx_bias"]
+schematic = "cells/{cell}.spice"
+joined = ["VSS", "VDD", "VBN"]

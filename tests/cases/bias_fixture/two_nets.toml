@@ -1,0 +1,4 @@
+[library]
+cells = ["ubx_bias"]
+schematic = "cells/{cell}.spice"
+bias = {VBN = "0.8 - 0.25*vdd", VBP = "0.1"}

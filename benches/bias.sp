@@ -35,8 +35,13 @@ if swing_y_n_mv < swing_least_mv
   let swing_least_mv = swing_y_n_mv
 end
 
-* The absolute error is the one that is judged, since a signed error passes any low swing.
-let swing_error_signed_pct = 100 * (swing_least_mv - 400) / 400
+* The judged error is the larger absolute error of the two outputs, since a signed error passes any low
+* swing and the least swing alone passes an output that swings too far.
+let swing_error_signed_pct = 100 * (swing_y_mv - 400) / 400
+let error_y_n = 100 * (swing_y_n_mv - 400) / 400
+if abs(error_y_n) > abs(swing_error_signed_pct)
+  let swing_error_signed_pct = error_y_n
+end
 let swing_error_pct = abs(swing_error_signed_pct)
 print vbn_v tail_high_ua tail_low_ua
 print swing_y_mv swing_y_n_mv swing_least_mv swing_error_pct swing_error_signed_pct

@@ -33,6 +33,7 @@ let run_end = time[length(time) - 1]
 if run_end < 10n
   echo Error: the run ends at $&run_end s and the measure windows at 10 ns
 end
+
 meas tran vbn_pp pp v(vbn) from=7n to=10n
 meas tran vbn_avg avg v(vbn) from=7n to=10n
 meas tran low_pp pp v(yv_n) from=7n to=10n

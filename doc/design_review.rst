@@ -31,7 +31,7 @@ Three reviewers read the architecture before any design work and ran short schem
      - high
      - A one-stage replica amplifier cannot pull VBP below about 0.3 V, so the loads saturate at the slow corner.
      - Two-stage amplifier reaching within 0.1 V of VSS, loads sized for VBP at or below 0.2 V at the slow corner, 60 degrees of phase margin, start-up from either rail.
-     - Partly. ``ubx_buf``'s loads (4 um in 2 fingers) settle at VBP = 0.095 V at the slow corner (``make bias``, which bisects VBP for a low level of VDD - 0.4 V). ``ubx_bias`` and its bench are pending.
+     - Closed by removal. The loads are rppd resistors and ``ubx_bias`` is a plain mirror, so there is no VBP and no replica amplifier. The figures above came from the PMOS-load ``ubx_buf`` of commit 65a9d60.
    * - R4
      - high
      - Sweeping IREF with the swing reference tied to it sweeps the swing too, and the fit of b collapses.
@@ -81,7 +81,7 @@ A second reading of the architecture and the specification gave five cases, foun
      - high
      - Near 400 mV of drop a minimum-length PMOS load acts more like a current source than a resistor. A load sized so that a 300 uA replica drops exactly 400 mV at VBP = 0.2 V drops 301 mV when the cell's tail is 10 % low. The floor is reached at a 10.2 % tail error. At VBP = 0.1 V it drops 314 mV (floor at 11.9 %), and at 0 V, 323 mV. A resistor would drop 360 mV. The swing error is about 2.5 times the tail error, and the typical corner is slightly worse. In the ``ubx_buf`` schematic with VBP held and IREF 10 % low (the tail falls by 9 %), the swing is 318 mV (typ) and 325 mV (slow) (``make bias``).
      - Keep the total error between a cell's tail and the replica's tail (mismatch, mirror error and leakage) under about 8 %, or put an rppd in parallel with each load. The swing bench runs with tail mismatch samples at both corners.
-     - Still open. The swing bench with mismatch needs ``ubx_bias``; the pending row ``review:load_tail_error`` holds it. ``benches/review/case1_load_triode_slow.sp``.
+     - Closed with the rppd loads, whose drop follows the tail linearly. The ``bias`` bench (row ``bias_swing``, both corners) and the row ``bias_swing_mismatch`` (30 samples with tails, mirror and rppd mismatched) run on the extracted ``ubx_bias`` and ``ubx_buf``. ``benches/review/case1_load_triode_slow.sp`` keeps the PMOS-load figures.
    * - Q2
      - high
      - If the level-shifting buffer's PMOS loads hang below a common-mode device (0.25 V down), their sources sit at 0.83 V at the slow corner. The load cannot stay in triode. A load sized for 400 mV at 300 uA with VBP = 0.2 V (33 um) drops only 141 mV with the tail 10 % low, and the floor is reached at a 2.3 % tail error. With the gate at 0 V it is 221 mV. Body effect is not the main cause (161 mV and 237 mV with the NWell on the common-mode node).
@@ -101,7 +101,7 @@ A second reading of the architecture and the specification gave five cases, foun
      - high
      - A drive variant that changes only its tail asks its load for another swing. With a load sized for 400 mV at 300 uA (VBP = 0.2 V), a 150 uA tail swings 116 mV, not the 200 mV estimated. A 600 uA tail needs more than the load can pass (387 uA at most, even at Vsd = VDD), so the tail collapses.
      - A drive variant scales its load by whole fingers in the ratio of its tail, and never changes the tail alone. Scaling both gives exactly 400.0 mV in simulation.
-     - Not built, since no drive variant exists yet. Pending row ``review:drive_variant_loads``. ``benches/review/case5_drive_variant.sp``.
+     - Not built, since no drive variant exists yet. With rppd loads the rule becomes: a variant scales its tail up and its load resistance down by the same ratio, as the architecture's section on bias and loads says. Pending row ``review:drive_variant_loads``. ``benches/review/case5_drive_variant.sp`` keeps the PMOS-load figures.
 
 Review of the first slice
 -------------------------
@@ -140,20 +140,150 @@ Building ``ubx_buf`` changed the slice from the architecture: a taller slice, a 
    * - S5
      - high
      - The drawer cannot yet draw an inner VDD diffusion (the shunts of ``ubx_lat_lv``), two independent device groups in one row (``ubx_div2`` and the flip-flops), single-ended ports (``IREF``, ``ISW``, the converters' CMOS pins), rppd resistors or an empty plan (``ubx_fill``), and all PMOS must share one row, length and finger width.
-     - No fix yet. Each capability comes with the first cell that needs it, and each such cell is pending.
-     - The pending rows of those cells.
+     - Single-ended ports and straight rppd resistors came with ``ubx_bias`` and the redrawn ``ubx_buf``, with gates tied to a drain of their own row and gate contacts past a row's end. The rest comes with the first cell that needs it, and each such cell is pending.
+     - ``tests/test_resistors.py``; ``drc`` and ``lvs`` on ``ubx_bias`` and ``ubx_buf``. The pending rows of the other cells.
    * - S6
      - medium
      - The fixture's VBP is 0.095 V at the slow corner. A common-source NMOS output stage has a gain of about 2.3 there, against 16 at 0.5 V, so the replica loop of ``ubx_bias`` loses most of its gain. Q1 pulls the other way: a lower VBP makes the swing less sensitive to tail error.
-     - No change yet. ``ubx_bias`` must choose the load width (4 um now, 5 um would give 0.163 V) together with its output stage, from the loop-gain bench and the Q1 mismatch bench at both corners.
-     - ``bias_swing`` and the ``ubx_bias`` loop bench (pending).
+     - Closed by removal: with rppd loads there is no VBP and no loop.
+     - Nothing left to cover.
    * - S7
      - medium
      - A bias fixture bisected cell by cell would hide each cell's error against the one real VBP.
-     - One bias pair for the whole library, in the ``[library]`` table of ``signoff/ubrix.toml``, replaced by ``ubx_bias`` before ``ubx_lat_st`` signs off.
-     - ``logic`` on every cell with the shared fixture.
+     - One ideal VBN for the whole library, in the ``[library]`` table of ``signoff/ubrix.toml``, written by ``make bias`` from the extracted ``ubx_bias`` at both corners. The specification benches instantiate ``ubx_bias`` itself.
+     - ``logic`` on every cell with the shared fixture; the ``bias`` bench.
    * - S8
      - low
      - The pins sit on site centres, half a pitch off OpenROAD's default Metal2 tracks. A six-instance routing trial still routed with no violation. That trial was not kept.
      - The block flow makes Metal2 and Metal4 tracks with a 0.24 um offset.
      - ``routed`` on ``ubx_testrow`` (pending).
+
+Second review of the architecture, rppd loads
+---------------------------------------------
+
+The architecture changed to rppd loads and a plain tail mirror after ``ubx_buf`` was first measured. One reviewer with no part in the change ran short schematic simulations of it, and found V1 to V5 ("Design review of the architecture", second round). Each was fixed in the architecture. This table says what covers each one here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - The study's IB sweep with loads scaled as 1/IB keeps the swing within 5 % only from about 200 to 450 uA, because the rppd heads add about 70 ohm each and Rppd.e caps IB near 1 mA at w = 0.5 um.
+     - Each sweep point trims its loads from the measured tail current in a bounded number of steps, widening a load that would fall under the least length, over a stated range of IB.
+     - Not built. The delay-model sweep and ``model_error_st``, ``model_error_lv`` are pending.
+   * - V2
+     - high
+     - Every tail is referred to the VSS of ``ubx_bias``, so 10 mV of VSS drop along a row costs about 10 % of a tail.
+     - Blocks strap VDD and VSS on upper metal over every slice; the prescaler and the test row are extracted with ``parasitics = "rc"``.
+     - Not built. ``ubx_prescaler`` and ``ubx_testrow`` are pending.
+   * - V3
+     - high
+     - ``ubx_cml2cmos`` at one unit gives 71.7 % duty at 2.5 GHz (typ) and 60.1 % at 1.5 GHz (slow).
+     - Sized from a duty bench at both corners before layout, starting at four units.
+     - Not built. ``ubx_cml2cmos`` and the duty rows are pending.
+   * - V4
+     - medium
+     - ``ubx_lat_lv`` with N = 8 swings 342 to 360 mV in hold with D opposite over the corners, too little for levels with 30 mV of margin each side.
+     - The library N gives at least 360 mV plus the corner spread, with N = 16 as the first candidate.
+     - Not built. ``ubx_lat_lv`` and ``review:lat_lv_clock_high`` are pending.
+   * - V5
+     - medium
+     - The architecture said that lclayout cannot place the CML slices, where the real reasons are two rows against four, 66 % more area and minutes a slice.
+     - The architecture states the measured reasons.
+     - Each cell's plan names its route and why (``cells/ubx_buf.toml``, ``cells/ubx_bias.toml``).
+
+Review of the rppd loads and ``ubx_bias``
+-----------------------------------------
+
+Before the rppd loads, ``ubx_bias`` and the redrawn ``ubx_buf`` were designed, one reviewer with no part in them read the change, the architecture, the slice code and the kit's rppd device (model, rule table, PCell and LVS deck), and ran short schematic ngspice simulations with the kit's models. Nothing was drawn or extracted for the review. The reviewer found fifteen faults, W1 to W15. The decks that settle the sizing are kept in ``benches/review/`` as ``rppd_*.sp`` and run by ``make review``; the other decks stayed with the reviewer's scratch runs, and each row gives the figures to repeat them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - high
+     - The finisher drew NWell and the pSD band only in a slice with a PMOS row. With rppd loads neither cell has one, so a resistor would sit on the substrate, the ntap strip would be n+ in the substrate, and next to a slice with the band the strip would break NW.d.
+     - NWell and the pSD band are drawn in every slice.
+     - ``tests/test_resistors.py`` (band in a slice with no PMOS row); ``lvs`` extracts each rppd's bulk as VDD; ``abutment``.
+   * - W2
+     - medium
+     - A vertical load does not fit the 3.58 um band: an rppd needs l + 0.86 um of poly and l + 1.22 um of pSD and EXTBlock along its length, so l would be held to 2.36 um.
+     - Loads lie along x in the band, in a resistor row above the NMOS rows.
+     - ``drc`` and ``lvs`` on ``ubx_buf`` and ``ubx_bias``.
+   * - W3
+     - low
+     - l = 2.37 um gives 1343 ohm in the model (body width 0.512 um), so the swing is 393.8 mV (typ). 400 mV needs 1365 ohm.
+     - l = 2.41 um at w = 0.5 um: 400.0 mV (typ) and 408.4 mV (slow) in schematic (``benches/review/rppd_b1_mirror_l2412.sp`` and ``rppd_b1_mirror_slow_l2412.sp``).
+     - The ``bias`` bench and ``doc/tables/ubx_buf.md``, on the extracted cells.
+   * - W4
+     - medium
+     - At the slow corner, with both inputs at the crossing, the tail sits 13 mV below its Vdsat and carries 263 uA (-12 %); with the inputs switched it keeps 58 mV and 277 uA. The mirror itself copies 300 uA at its own Vds.
+     - The pair and tail sizing is kept, since the swing holds at the slow corner through ``res_wcs``. The measured table reports the tail headroom at the crossing at both corners.
+     - ``doc/tables/ubx_buf.md``; ``benches/review/rppd_b1_mirror_slow_l2412.sp``.
+   * - W5
+     - medium
+     - The default MOS model gives a MOS capacitor its full capacitance at any rate. The kit's NQS form shows 40 um2 at L = 0.5 um falling from 513 fF at 100 MHz to 163 fF at 10 GHz, so a ripple row credits the capacitor with about twice what it gives.
+     - The capacitor keeps L = 0.5 um fingers and is not sized up to chase 20 GHz ripple; the VBN row's figure and limit are stated with the model used.
+     - The row ``vbn_disturbance``.
+   * - W6
+     - medium
+     - The VBN disturbance row had no limit. One neighbour toggling at 10 GHz moves VBN 2.11 mV p-p and a static victim's low level 5.8 mV p-p with no capacitor; six tails in phase move them 3.95 and 10.8 mV.
+     - The row limits the static victim's low-level excursion plus the mean VBN shift to 5 mV p-p (one sixth of the 30 mV margin of the levels), with one toggling neighbour at a 10 GHz clock. The prescaler's benches carry its real tail count.
+     - The row ``vbn_disturbance``; the prescaler benches (pending).
+   * - W7
+     - low
+     - The drawer allows one length and finger width per row and no VSS diffusion above row 0, so the capacitor shares row 0 with the diode.
+     - 10 um2 of capacitor (ten 2 um fingers at L = 0.5 um) beside the diode, contacted past the row's left end; ``ubx_bias`` is 12.00 um wide.
+     - ``drc`` and ``lvs`` on ``ubx_bias``.
+   * - W8
+     - medium
+     - A signed swing error under a lone maximum passes any low swing (200 mV prints -50 %).
+     - ``bias.swing_error_pct`` is the absolute error; the signed error is printed beside it.
+     - The ``bias`` bench and its tests.
+   * - W9
+     - medium
+     - A chain of five buffers keeps 299.9 mV at 8 GHz (slow) in schematic, so the grid answer flips between 6 and 8 GHz on 0.1 mV, and max minus min over a run counts overshoot.
+     - The table's rate is the highest grid rate at and below which every grid rate keeps 300 mV, by the least per-cycle swing after settling, with the interpolated 300 mV crossing printed too.
+     - ``doc/tables/ubx_buf.md`` and ``tests/test_buf_table.py``.
+   * - W10
+     - medium
+     - 0.69*R*C with C from the output pole gives 14.6 and 51.1 ps against 18.3 and 43.4 ps measured (FO1, FO4), so a check over both fan-outs cannot catch a factor of two.
+     - The check is made on FO1 only, with C from the operating point (wiring, load gates, own drain), at 35 %, and R or C doubled must fail it.
+     - ``tests/test_buf_table.py``.
+   * - W11
+     - low
+     - At w = 0.5 um a head holds one contact, rated 0.30 mA, against 295 uA (typ) and 316 uA (fast) through a load.
+     - Each head has a contact bar, as the kit's PCell draws it at this width.
+     - ``drc`` (CntB rules) on both cells.
+   * - W12
+     - low
+     - The mismatch row can hardly fail: over 30 samples the least swing is 372.7 mV, the mean 399.4 mV and the sd 12.4 mV. The kit's rppd mismatch draws average +0.85 % against nominal.
+     - The 300 mV floor stays the limit, and the bench prints the least swing and the spread as well.
+     - The row ``bias_swing_mismatch``.
+   * - W13
+     - low
+     - Rising and falling crossing delays are equal (18.341 and 18.339 ps at FO1), and the energy figure did not say which current and delay it used.
+     - The table adds 20 to 80 % slews and takes energy from the measured supply current and the FO4 delay, naming both.
+     - ``doc/tables/ubx_buf.md``.
+   * - W14
+     - low
+     - The ideal VBN is a straight line through two corners. At 1.32 V it is 3.2 mV off the fast-corner diode, about 3 % of tail current. The rppd's 170 ppm/K is the body only; with the heads the device has 88 ppm/K.
+     - The generated fixture says that it is exact at the two corners only and is made again when a corner is added. The temperature figure is the architecture's to correct.
+     - ``make bias`` and its tests.
+   * - W15
+     - low
+     - ``signoff``'s LVS compares only the ends of a resistor, so the rule that its bulk is the net it is drawn over is never checked.
+     - Our own test compares each rppd's bulk net, w and l in the extracted netlist with the schematic.
+     - ``tests/test_resistors.py``.

@@ -62,6 +62,15 @@ def test_bias_figures_at_a_known_swing(tmp_path, ry, ryn):
     assert values["swing_error_signed_pct"] == pytest.approx(-5, rel=1e-3)
 
 
+@pytest.mark.parametrize("ry, ryn", [(975, 1050), (1050, 975)])
+def test_bias_error_is_the_larger_of_the_two_outputs(tmp_path, ry, ryn):
+    values = on_ideal_cells("bias", tmp_path, ry=ry, ryn=ryn)
+
+    assert values["swing_least_mv"] == pytest.approx(390, rel=1e-4)
+    assert values["swing_error_pct"] == pytest.approx(5, rel=1e-3)
+    assert values["swing_error_signed_pct"] == pytest.approx(5, rel=1e-3)
+
+
 def test_bias_error_above_nominal_is_positive(tmp_path):
     values = on_ideal_cells("bias", tmp_path, ry=1050, ryn=1050)
 

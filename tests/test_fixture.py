@@ -17,9 +17,9 @@ def test_func_lines_of_a_table():
     ]
 
 
-def test_library_configuration_has_both_nets():
+def test_library_configuration_has_vbn_only():
     lines = fixture.func_lines(fixture.CONFIG)
-    assert [line.split("(")[0] for line in lines] == [".func vbn_fixture", ".func vbp_fixture"]
+    assert [line.split("(")[0] for line in lines] == [".func vbn_fixture"]
 
 
 @pytest.mark.parametrize("name, detail", [
@@ -62,9 +62,8 @@ def test_evaluate(expression, value):
 
 
 def test_ngspice_reads_the_fixture_like_python(tmp_path):
-    values = runner.run((CASES / "fixture_print.sp").read_text(), want=["vbn_at", "vbp_at"], folder=tmp_path)
+    values = runner.run((CASES / "fixture_print.sp").read_text(), want=["vbn_at"], folder=tmp_path)
 
     with fixture.CONFIG.open("rb") as handle:
         bias = tomllib.load(handle)["library"]["bias"]
     assert values["vbn_at"] == pytest.approx(fixture.evaluate(bias["VBN"], 1.08), rel=1e-12, abs=0)
-    assert values["vbp_at"] == pytest.approx(fixture.evaluate(bias["VBP"], 1.08), rel=1e-12, abs=0)

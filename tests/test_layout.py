@@ -64,7 +64,7 @@ def test_true_and_complement_pins_on_adjacent_tracks(buf):
 
 
 def test_bias_tracks_and_rails_span_the_slice(buf):
-    for net in ("VBN", "VBP", "VDD", "VSS"):
+    for net in ("VBN", "VDD", "VSS"):
         shape = buf.pins[net][0]
         assert (shape.x0, shape.x1) == (0, buf.width)
 
@@ -106,7 +106,8 @@ def test_lef_of_the_built_cell_names_every_port(buf, tmp_path):
 @pytest.mark.parametrize("name, message", [
     ("inv", "crosses rows"),
     ("xor2", "separate groups"),
-    ("lat_st", "also a diffusion net"),
+    # the hold pair's outputs run down to the data pair and up to the loads
+    ("lat_st", "Q in row 3 is needed both above and below"),
     ("twotrack", "crosses the Y_N bus"),
     ("shared_contact", "no diffusion beside its fingers"),
     ("short_bus", "the Y bus is 180 nm long, shorter than the 290 nm that its Via1 needs"),

@@ -50,6 +50,16 @@ def build(name, rules):
     return cell.build()
 
 
+def place(name, rules):
+    """Rows placed and nothing drawn, for a PMOS row whose gate port has no room for a pin."""
+    cell = CellLayout(name, CASES / f"{name}.spice", read_plan(CASES / f"{name}.toml"), rules)
+    cell.check_gates()
+    cell.assign_straps()
+    cell.place_x()
+    cell.place_y()
+    return cell
+
+
 # LCLAYOUT COLUMNS
 
 def test_active_width_takes_the_wider_of_its_two_forms(tech, kit):
@@ -216,17 +226,28 @@ def test_gate_bar_spans_its_gates_and_its_contact(grid, kit, contact):
 
 # HORIZONTAL PLACEMENT
 
+def needed_width(cell, row, kit):
+    """Width a row asks of the slice: its extent and the half spaces kept from either edge."""
+    margin = max(kit["Act_b"], kit["M1_b"]) // 2 + 5
+    if row.kind == "r":
+        overhang = max(kit["Rppd_b"], kit["Rppd_d"], kit["Sal_c"])
+        return row.span() + 2 * (overhang + max(kit["EXTB_b"] // 2 + 5, margin))
+    return row.extent(cell.grid) + 2 * margin
+
+
+# widest_last is widest in its resistor row, whose layers keep half the EXTBlock space from the edge
 @pytest.mark.parametrize("name, widest", [("widest_first", 0), ("widest_last", -1)])
 def test_widest_row_sets_the_slice_width(rules, kit, name, widest):
     cell = build(name, rules)
-    spans = [row.span(cell.grid) for row in cell.rows]
-    assert spans[widest] == max(spans) and spans.count(max(spans)) == 1
-    edges = {"Activ": kit["Act_b"] / 2, "GatPoly": kit["Gat_b"] / 2, "Metal1": kit["M1_b"] / 2}
+    needs = [needed_width(cell, row, kit) for row in cell.rows]
+    assert needs[widest] == max(needs) and needs.count(max(needs)) == 1
+    edges = {"Activ": kit["Act_b"] / 2, "GatPoly": kit["Gat_b"] / 2, "Metal1": kit["M1_b"] / 2,
+             "EXTBlock": kit["EXTB_b"] / 2}
     for shape in cell.shapes:
         if shape.layer in edges and (shape.x0, shape.x1) != (0, cell.width):
             assert edges[shape.layer] <= shape.x0 and shape.x1 <= cell.width - edges[shape.layer], shape
     site = round(template.SITE * 1000)
-    assert cell.width - site < max(spans) + max(kit["Act_b"], kit["M1_b"]) + 10
+    assert cell.width - site < max(needs) <= cell.width
 
 
 def test_width_is_the_same_with_the_rows_in_either_order(rules):
@@ -275,7 +296,7 @@ def test_nmos_rows_rise_to_the_larger_nwell_or_psd_space(rules, values):
 @pytest.mark.parametrize("values", [{"NW_c": 1.0}, {"pSD_i": 1.0}])
 def test_first_pmos_row_clears_the_larger_nwell_or_psd_enclosure(rules, values):
     rule = nm_of(rules, values)
-    cell = build("widest_first", changed(rules, values))
+    cell = place("pmos_loads", changed(rules, values))
     bottom = min(row.y0 for row in cell.rows if row.kind == "p")
     limit = round(template.NWELL_Y * 1000) + max(rule("NW_c"), rule("pSD_i"))
     assert limit <= bottom < limit + 5
@@ -300,7 +321,7 @@ def test_row_above_clears_the_bus_and_the_gate_caps_below(rules, values, binding
     ("tall", {}, "pSD"),
     ("tall", {"pSD_i": 0.02}, "rail"),
     ("high_loads", {"pSD_i": 0.02}, "rail"),   # the pSD band alone would hold this row
-    ("widest_first", {"pSD_i": 1.9}, "pSD"),   # the rail alone would hold this row
+    ("pmos_loads", {"pSD_i": 1.9}, "pSD"),     # the rail alone would hold this row
 ])
 def test_overflow_is_taken_against_the_lower_row_limit(rules, name, values, binding):
     rule = nm_of(rules, values)
@@ -416,10 +437,29 @@ def test_pins_step_aside_from_a_blocked_track(grid):
     assert pin_tracks(finisher) == {"A": 2, "A_N": 3}
 
 
-@pytest.mark.parametrize("connections, message", [
-    ({"A": ("pad", 700, 700, 3000)}, "port A has no complement"),
-    ({"A_N": ("pad", 700, 700, 3000)}, "port A_N has no true side"),
+@pytest.mark.parametrize("connections, tracks", [
+    ({"A": ("pad", 700, 700, 3000)}, {"A": 1}),
+    ({"A": ("pad", 4500, 4500, 3000)}, {"A": 9}),   # the last track, which no pair can start on
+    # a lone port beside a pair, in either order of the ports
+    ({"IREF": ("pad", 700, 700, 3000), "A": ("pad", 2600, 2600, 3000), "A_N": ("pad", 3500, 3500, 3000)},
+     {"IREF": 1, "A": 5, "A_N": 6}),
+    ({"A": ("pad", 2600, 2600, 3000), "A_N": ("pad", 3500, 3500, 3000), "IREF": ("pad", 700, 700, 3000)},
+     {"IREF": 1, "A": 5, "A_N": 6}),
 ])
-def test_pins_without_their_pair_fail(grid, connections, message):
-    with pytest.raises(LayoutError, match=message):
-        Finisher("pins", 4800, grid, []).signal_pins(connections)
+def test_lone_port_takes_one_track(grid, connections, tracks):
+    finisher = Finisher("pins", 4800, grid, [])
+    finisher.signal_pins(connections)
+    assert pin_tracks(finisher) == tracks
+    for net in connections:
+        assert sum(1 for s in finisher.pins[net] if s.y1 - s.y0 > s.x1 - s.x0) == 1
+
+
+def test_lone_port_with_every_track_blocked_fails(grid):
+    wall = Rect("Metal2", 0, 0, 4800, 6000, "VBN")
+    with pytest.raises(LayoutError, match="pins: no Metal2 track for IREF"):
+        Finisher("pins", 4800, grid, [wall]).signal_pins({"IREF": ("pad", 700, 700, 3000)})
+
+
+def test_complement_without_its_true_side_fails(grid):
+    with pytest.raises(LayoutError, match="port A_N has no true side"):
+        Finisher("pins", 4800, grid, []).signal_pins({"A_N": ("pad", 700, 700, 3000)})

@@ -151,7 +151,7 @@ def test_command_on_failing_deck():
 
 # BIAS FIXTURE
 def test_fixture_written_next_to_init(tmp_path):
-    values = runner.run(deck("fixture_print.sp"), want=["vbn_at", "vbp_at"], folder=tmp_path)
+    values = runner.run(deck("fixture_print.sp"), want=["vbn_at"], folder=tmp_path)
     assert (tmp_path / "fixture.inc").read_text().splitlines() == fixture.func_lines(fixture.CONFIG)
     assert values["vbn_at"] > 0
 

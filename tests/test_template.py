@@ -135,12 +135,17 @@ def test_wells_and_implants_keep_the_tap_rules(kit):
 def test_buffer_rows_keep_clear_of_the_nwell_edge(buf, kit):
     nwell = nm(template.NWELL_Y)
     nmos = [row for row in buf.rows if row.kind == "n"]
-    pmos = [row for row in buf.rows if row.kind == "p"]
-    assert nmos and pmos
+    loads = [row for row in buf.rows if row.kind == "r"]
+    assert nmos and loads
     for row in nmos:
         assert row.top <= nwell - max(nm(kit["NW_d"]), nm(kit["pSD_j"]))
-    for row in pmos:
-        assert row.y0 >= nwell + max(nm(kit["NW_c"]), nm(kit["pSD_i"]))
+
+    # every layer of the rppd loads lies inside the NWell and pSD band
+    band = [s for s in buf.shapes if s.layer in ("GatPoly", "SalBlock", "EXTBlock", "pSD")
+            and s.y1 > loads[0].y0 and (s.x0, s.x1) != (0, buf.width)]
+    assert {s.layer for s in band} == {"GatPoly", "SalBlock", "EXTBlock", "pSD"}
+    for shape in band:
+        assert nwell <= shape.y0 and shape.y1 <= nm(template.PSD_TOP), shape
 
 
 def test_buffer_shapes_stay_inside_the_slice(buf):

@@ -169,6 +169,9 @@ def _read_device(path, words):
             nodes.append(word)
     if nodes and nodes[-1] in RESISTOR_MODELS:
         return _read_resistor(path, words[0], nodes, params)
+    if len(nodes) == 4 and nodes[-1] not in KIT_MODELS:
+        raise NetlistError(f"{path}: {words[0]} uses {nodes[-1]}, which is no kit MOS model, and rppd "
+                           "is the only resistor that is drawn")
     if len(nodes) != 5:
         raise NetlistError(f"{path}: {words[0]} needs four nets and a model")
     model = nodes[4]
@@ -202,13 +205,20 @@ def _sizes(path, name, params):
     return sizes
 
 
+def _number(text):
+    try:
+        return parse_value(text)
+    except NetlistError:
+        return None
+
+
 def _read_resistor(path, name, nodes, params):
     if len(nodes) != 4:
         raise NetlistError(f"{path}: {name} needs two ends, a bulk net and the model")
     for key, value in params.items():
         if key in ("w", "l"):
             continue
-        if (key, value) in (("b", "0"), ("m", "1")):
+        if key in ("b", "m") and _number(value) == (0 if key == "b" else 1):
             continue
         raise NetlistError(f"{path}: {name} has {key}={value}; only straight single resistors (b=0, m=1) are drawn")
     if nodes[0] == nodes[1]:

@@ -8,6 +8,7 @@ xdrive a1 a1_n a a_n vbn vdd 0 ubx_buf
 * BUFFER UNDER TEST AND ITS FAN-OUT, EACH LOAD LOADED BY ONE MORE BUFFER
 xdut a a_n y y_n vbn vdd 0 ubx_buf
 %loads
+%saves
 
 .control
 tran 0.5p 2.2n 0 0.5p
@@ -37,5 +38,6 @@ meas tran y_rise trig v(y) val=$&y_20 rise=1 td=1n targ v(y) val=$&y_80 rise=1 t
 meas tran y_fall trig v(y) val=$&y_80 fall=1 td=1n targ v(y) val=$&y_20 fall=1 td=1n
 meas tran y_n_rise trig v(y_n) val=$&y_n_20 rise=1 td=1n targ v(y_n) val=$&y_n_80 rise=1 td=1n
 meas tran y_n_fall trig v(y_n) val=$&y_n_80 fall=1 td=1n targ v(y_n) val=$&y_n_20 fall=1 td=1n
+%probes
 .endc
 .end

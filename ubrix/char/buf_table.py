@@ -22,9 +22,11 @@ RESISTOR_MODELS = ("rppd",)
 OUTPUTS = (("Y", "A"), ("Y_N", "A_N"))  # each output and the load input that it drives
 
 IREF = 50e-6  # A
+INPUT_SWING = 0.4  # V, below VDD at the operating point
 RATES_GHZ = (2, 4, 6, 8, 10, 12, 15, 20)
 FLOOR_MV = 300.0
-SETTLE_CYCLES = 5
+HOLD_CYCLES = 4  # VBN held by the chain bench's capacitor
+SETTLE_CYCLES = 8
 MEASURED_CYCLES = 5
 POINTS_PER_CYCLE = 200
 FANOUTS = (1, 4)
@@ -71,7 +73,6 @@ class Cell:
     ports: tuple
     mos: list = field(default_factory=list)
     capacitors: list = field(default_factory=list)  # (name, net, net, farads)
-    resistors: list = field(default_factory=list)
 
     def gated(self, net):
         return [device for device in self.mos if device.gate.upper() == net]
@@ -133,8 +134,8 @@ def read_cell(path, name, ports):
             raise BufTableError(f"{path}: '{line}' lies outside .subckt {name}")
         elif head[0] == "x":
             read_element(path, cell, words)
-        elif head[0] == "c":
-            read_capacitor(path, cell, words)
+        elif head[0] in "cr":
+            read_passive(path, cell, words)
         else:
             raise BufTableError(f"{path}: cannot read '{line}'")
     if cell is None:
@@ -162,23 +163,26 @@ def read_element(path, cell, words):
     model = nets[-1].lower() if nets else ""
     if model in MOS_MODELS and len(nets) == 5:
         w, l = size(path, words, params, "w"), size(path, words, params, "l")
-        cell.mos.append(Mos(words[0], *nets[:4], model, w * float(params.get("m", "1")), l))
-    elif model in RESISTOR_MODELS and len(nets) == 4:
-        cell.resistors.append(words[0])
-    else:
+        multiplier = params.get("m", "1")
+        if not multiplier.isdigit() or int(multiplier) < 1:
+            raise BufTableError(f"{path}: {words[0]} has m={multiplier}, not a positive whole number")
+        cell.mos.append(Mos(words[0], *nets[:4], model, w * int(multiplier), l))
+    elif model not in RESISTOR_MODELS or len(nets) != 4:
         raise BufTableError(f"{path}: cannot read '{' '.join(words)}' (a kit MOS with four nets or an rppd with three)")
 
 
-def read_capacitor(path, cell, words):
+def read_passive(path, cell, words):
+    """An extracted capacitor, or a resistor such as Magic's tie of a floating net."""
     if len(words) != 4:
-        raise BufTableError(f"{path}: cannot read '{' '.join(words)}' (a capacitor with two nets and a value)")
+        raise BufTableError(f"{path}: cannot read '{' '.join(words)}' (two nets and a value)")
     try:
         value = parse_value(words[3])
     except NetlistError:
         raise BufTableError(f"{path}: {words[0]} has value {words[3]}, not a SPICE number") from None
     if value < 0:
         raise BufTableError(f"{path}: {words[0]} has a negative value {words[3]}")
-    cell.capacitors.append((words[0], words[1], words[2], value))
+    if words[0][0].lower() == "c":
+        cell.capacitors.append((words[0], words[1], words[2], value))
 
 
 def read_netlists(buf_path, bias_path):
@@ -189,6 +193,7 @@ def read_netlists(buf_path, bias_path):
             raise BufTableError(f"{buf.path}: no MOS of ubx_buf has its gate on {net}")
     if not [device for device in bias.gated("IREF") if "IREF" in (device.drain.upper(), device.source.upper())]:
         raise BufTableError(f"{bias.path}: ubx_bias has no diode-connected MOS on IREF")
+    mirror_ratio(buf, bias)
     return buf, bias
 
 
@@ -233,15 +238,15 @@ def swings(levels):
     }
 
 
-def cycle_swing(values, cycles=MEASURED_CYCLES):
+def cycle_swing(values, where, cycles=MEASURED_CYCLES):
     """Least per-cycle swing at stage three, in mV, over both outputs and every measured cycle."""
     per_cycle = {}
     for output in ("y", "y_n"):
         for cycle in range(cycles):
-            high, low = f"{output}_high{cycle}", f"{output}_low{cycle}"
-            if high not in values or low not in values:
-                raise BufTableError(f"no level of {output} in cycle {cycle} of the chain")
-            per_cycle[f"{output} cycle {cycle}"] = 1000 * (values[high] - values[low])
+            high, low = need(values, f"{output}_high{cycle}", where), need(values, f"{output}_low{cycle}", where)
+            if high < low:
+                raise BufTableError(f"{where}: {output} has its high level {high:g} V below its low level {low:g} V")
+            per_cycle[f"{output} cycle {cycle}"] = 1000 * (high - low)
     return least(per_cycle)[1]
 
 
@@ -297,39 +302,80 @@ def template(name):
         raise BufTableError(f"no bench template at {path}") from None
 
 
+def fill(name, **fields):
+    try:
+        return template(name).substitute(**fields)
+    except KeyError as error:
+        raise BufTableError(f"{BENCHES / name}: no value for %{error.args[0]}") from None
+    except ValueError as error:
+        raise BufTableError(f"{BENCHES / name}: {error}") from None
+
+
 def deck(bench, corner, buf, bias, body, **fields):
-    head = template("header.sp").substitute(bench=bench, corner=corner.name, mos=corner.mos, res=corner.res,
-                                            temp=corner.temp, vdd=corner.vdd, buf=buf.path.resolve(),
-                                            bias=bias.path.resolve())
-    return head + template(body).substitute(**fields)
+    head = fill("header.sp", bench=bench, corner=corner.name, mos=corner.mos, res=corner.res, temp=corner.temp,
+                vdd=corner.vdd, buf=buf.path.resolve(), bias=bias.path.resolve())
+    return head + fill(body, **fields)
 
 
 def probe(instance, device, parameter):
     return f"@n.{instance}.{device.name.lower()}.n{device.model}[{parameter}]"
 
 
-def op_probes(buf):
-    """ngspice lines that print, at the crossing, every device figure that the table and the hand check use."""
-    lines = []
-    for index, device in enumerate(buf.gated("VBN")):
-        for parameter in ("vds", "vdss"):
-            lines.append(f"let tail{index}_{parameter} = {probe('xdut', device, parameter)}")
+def capacitance_expression(buf, output, load_input):
+    """ngspice expression of the output node's device capacitance, as the hand calculation takes it.
+
+    The DUT's own drain junction and gate-drain overlap, and the load's gate with its source and drain overlaps.
+    Both overlaps to a drain count twice, because gate and drain swing in opposite directions. The kit model
+    names the higher terminal of an NMOS its drain, whatever the netlist order, so the output is always the drain.
+    """
+    terms = []
+    for device in buf.mos:
+        if output in (device.drain.upper(), device.source.upper()):
+            terms += [probe("xdut", device, "cjd"), "2 * " + probe("xdut", device, "cgdol")]
+    for device in buf.gated(load_input):
+        terms += [probe("xload1", device, name) for name in ("cgg", "cgsol")]
+        terms.append("2 * " + probe("xload1", device, "cgdol"))
+    if not terms:
+        raise BufTableError(f"{buf.path}: no MOS of ubx_buf touches {output}")
+    return " + ".join(terms)
+
+
+def delay_probes(buf):
+    """Saved device figures and the measures on them: tail headroom and current, and each output node's C."""
+    vectors, lines = [], []
+    tails = buf.gated("VBN")
+    for index, device in enumerate(tails):
+        vds, vdss = probe("xdut", device, "vds"), probe("xdut", device, "vdss")
+        vectors += [vds, vdss, probe("xdut", device, "ids")]
+        lines += [
+            f"let head{index} = {vds} - {vdss}",
+            f"meas tran head{index}_rise find head{index} when din=0 rise=1 td=1n",
+            f"meas tran head{index}_fall find head{index} when din=0 fall=1 td=1n",
+            f"meas tran head{index}_edge min head{index} from=1n to=2.2n",
+        ]
+    lines.append("let tail = " + " + ".join(probe("xdut", device, "ids") for device in tails))
+    lines += [f"meas tran tail_{edge} find tail when din=0 {edge}=1 td=1n" for edge in ("rise", "fall")]
     for output, load_input in OUTPUTS:
         tag = output.lower()
-        for index, device in enumerate(buf.mos):
-            for terminal, junction in ((device.drain, "cjd"), (device.source, "cjs")):
-                if terminal.upper() == output:
-                    lines.append(f"let {tag}_junction{index}_{junction} = {probe('xdut', device, junction)}")
-        for index, device in enumerate(buf.gated(load_input)):
-            for parameter in ("cgg", "cgsol", "cgdol"):
-                lines.append(f"let {tag}_gate{index}_{parameter} = {probe('xload', device, parameter)}")
-    names = [line.split()[1] for line in lines]
-    return "\n".join(lines + [f"print {name}" for name in names]), names
+        expression = capacitance_expression(buf, output, load_input)
+        vectors += [word for word in expression.split() if word.startswith("@")]
+        lines.append(f"let node_{tag} = {expression}")
+        lines += [f"meas tran node_{tag}_{edge} find node_{tag} when dout=0 {edge}=1 td=1n" for edge in ("rise", "fall")]
+    saves = ".save all " + " ".join(dict.fromkeys(vectors))
+    return saves, "\n".join(lines)
+
+
+def delay_want(buf, fanout):
+    if fanout != 1:
+        return DELAY_WANT
+    heads = [f"head{index}_{kind}" for index in range(len(buf.gated("VBN"))) for kind in ("rise", "fall", "edge")]
+    nodes = [f"node_{output.lower()}_{edge}" for output, _ in OUTPUTS for edge in ("rise", "fall")]
+    return DELAY_WANT + tuple(heads) + ("tail_rise", "tail_fall") + tuple(nodes)
 
 
 def op_deck(corner, buf, bias):
-    probes, _ = op_probes(buf)
-    return deck("operating point", corner, buf, bias, "op.sp", probes=probes)
+    return deck("operating point", corner, buf, bias, "op.sp", high=f"{corner.vdd:g}",
+                low=f"{corner.vdd - INPUT_SWING:g}")
 
 
 def delay_deck(corner, buf, bias, fanout):
@@ -337,7 +383,9 @@ def delay_deck(corner, buf, bias, fanout):
     for index in range(1, fanout + 1):
         loads.append(f"xload{index} y y_n z{index} z{index}_n vbn vdd 0 ubx_buf")
         loads.append(f"xend{index} z{index} z{index}_n e{index} e{index}_n vbn vdd 0 ubx_buf")
-    return deck(f"FO{fanout} delay", corner, buf, bias, "delay.sp", loads="\n".join(loads))
+    saves, probes = delay_probes(buf) if fanout == 1 else ("", "")
+    return deck(f"FO{fanout} delay", corner, buf, bias, "delay.sp", loads="\n".join(loads), saves=saves,
+                probes=probes)
 
 
 def chain_deck(corner, buf, bias, rate_ghz):
@@ -351,22 +399,22 @@ def chain_deck(corner, buf, bias, rate_ghz):
             cycles.append(f".meas tran {output}_low{cycle} min v({node}) {window}")
     return deck(f"chain at {rate_ghz} GHz", corner, buf, bias, "chain.sp",
                 edge=f"{0.1 * period:.6g}", flat=f"{0.4 * period:.6g}", period=f"{period:.6g}",
+                release=f"{HOLD_CYCLES * period:.6g}", opened=f"{(HOLD_CYCLES + 0.01) * period:.6g}",
                 step=f"{period / POINTS_PER_CYCLE:.6g}",
                 stop=f"{(SETTLE_CYCLES + MEASURED_CYCLES) * period:.6g}", cycles="\n".join(cycles))
 
 
 # RUNS
-OP_WANT = ("y_high", "y_low", "y_n_high", "y_n_low", "supply_high", "supply_low", "crossing", "supply_crossing")
+OP_WANT = ("y_high", "y_low", "y_n_high", "y_n_low", "supply_high", "supply_low")
 DELAY_WANT = ("delay_rise", "delay_fall", "crossing", "y_rise", "y_fall", "y_n_rise", "y_n_fall")
 
 
 def jobs(corner, buf, bias):
     """(key, deck, wanted names) of every run at one corner."""
-    _, probes = op_probes(buf)
     chain_want = [f"{output}_{level}{cycle}" for output in ("y", "y_n") for level in ("high", "low")
                   for cycle in range(MEASURED_CYCLES)]
-    found = [("op", op_deck(corner, buf, bias), OP_WANT + tuple(probes))]
-    found += [(f"fo{fanout}", delay_deck(corner, buf, bias, fanout), DELAY_WANT) for fanout in FANOUTS]
+    found = [("op", op_deck(corner, buf, bias), OP_WANT)]
+    found += [(f"fo{fanout}", delay_deck(corner, buf, bias, fanout), delay_want(buf, fanout)) for fanout in FANOUTS]
     found += [(f"chain{rate}", chain_deck(corner, buf, bias, rate), chain_want) for rate in RATES_GHZ]
     return found
 
@@ -388,54 +436,68 @@ def simulate(buf, bias, corners=CORNERS, workers=WORKERS, runs=RUNS):
     return results
 
 
-def figures(corner, raw, buf, bias):
-    """Table figures of one corner from its raw results."""
-    op = raw["op"]
-    levels = swings(op)
-    worst_output, least_swing = least(levels)
-    supply_state, supply = greatest({"A high": op["supply_high"], "A low": op["supply_low"]})
-    nominal = IREF * mirror_ratio(buf, bias)
-    tails = {f"tail{index}": op[f"tail{index}_vds"] - op[f"tail{index}_vdss"]
-             for index in range(len(buf.gated("VBN")))}
+def need(values, name, where):
+    if name not in values:
+        raise BufTableError(f"{where}: no {name} in the results")
+    return values[name]
 
-    delays = {}
-    for fanout in FANOUTS:
-        run = raw[f"fo{fanout}"]
-        for edge in ("rise", "fall"):
-            if run[f"delay_{edge}"] <= 0:
-                raise BufTableError(f"{corner.name} FO{fanout}: {edge} delay {run[f'delay_{edge}']:g} s is not positive")
-        delays[fanout] = {
-            "rise": run["delay_rise"], "fall": run["delay_fall"],
-            "slew_rise": greatest({"Y": run["y_rise"], "Y_N": run["y_n_rise"]})[1],
-            "slew_fall": greatest({"Y": run["y_fall"], "Y_N": run["y_n_fall"]})[1],
-            "crossing": run["crossing"],
-        }
-    tpd_fo4 = (delays[4]["rise"] + delays[4]["fall"]) / 2
-    tpd_fo1 = (delays[1]["rise"] + delays[1]["fall"]) / 2
 
-    chain = {rate: cycle_swing(raw[f"chain{rate}"]) for rate in RATES_GHZ}
+def delay(run, fanout, where):
+    found = {}
+    for edge in ("rise", "fall"):
+        found[edge] = need(run, f"delay_{edge}", where)
+        if found[edge] <= 0:
+            raise BufTableError(f"{where}: FO{fanout} {edge} delay {found[edge]:g} s is not positive")
+    found["slew_rise"] = greatest({output: need(run, f"{output}_rise", where) for output in ("y", "y_n")})[1]
+    found["slew_fall"] = greatest({output: need(run, f"{output}_fall", where) for output in ("y", "y_n")})[1]
+    found["tpd"] = (found["rise"] + found["fall"]) / 2
+    return found
+
+
+def hand_figures(corner, op, fo1, buf):
+    """FO1 tPD, load R and output node C (with the wiring part of it) for the 0.69*R*C comparison."""
+    where = f"{corner.name} hand calculation"
+    tpd = delay(fo1, 1, where)["tpd"]
 
     # Both loads carry the supply current between them, so their drops add up to R times it.
-    resistance = (2 * corner.vdd - op["y_high"] - op["y_n_low"]) / op["supply_high"]
-    capacitance = {}
-    for output, load_input in OUTPUTS:
-        tag = output.lower()
-        gate = sum(value for name, value in op.items() if name.startswith(f"{tag}_gate"))
-        junction = sum(value for name, value in op.items() if name.startswith(f"{tag}_junction"))
-        capacitance[output] = buf.wiring(output) + buf.wiring(load_input) + gate + junction
-    node = sum(capacitance.values()) / len(capacitance)
+    drops = 2 * corner.vdd - need(op, "y_high", where) - need(op, "y_n_low", where)
+    resistance = drops / need(op, "supply_high", where)
+
+    wiring = {output: buf.wiring(output) + buf.wiring(load_input) for output, load_input in OUTPUTS}
+    nodes = [wiring[output] + need(fo1, f"node_{output.lower()}_{edge}", where)
+             for output, _ in OUTPUTS for edge in ("rise", "fall")]
+    return tpd, resistance, sum(nodes) / len(nodes), sum(wiring.values()) / len(wiring)
+
+
+def figures(corner, raw, buf, bias):
+    """Table figures of one corner from its raw results."""
+    runs = {key: need(raw, key, corner.name) for key in ["op"] + [f"fo{n}" for n in FANOUTS]
+            + [f"chain{rate}" for rate in RATES_GHZ]}
+    op, fo1 = runs["op"], runs["fo1"]
+    where = f"{corner.name} operating point"
+    swing_at, swing = least(swings({name: need(op, name, where) for name in OP_WANT[:4]}))
+    _, supply = greatest({state: need(op, f"supply_{state}", where) for state in ("high", "low")})
+    nominal = IREF * mirror_ratio(buf, bias)
+
+    where = f"{corner.name} FO1 bench"
+    tails = range(len(buf.gated("VBN")))
+    headroom = least({f"{index} {edge}": need(fo1, f"head{index}_{edge}", where)
+                      for index in tails for edge in ("rise", "fall")})[1]
+    headroom_edge = least({index: need(fo1, f"head{index}_edge", where) for index in tails})[1]
+    tail_crossing = least({edge: need(fo1, f"tail_{edge}", where) for edge in ("rise", "fall")})[1]
+
+    delays = {fanout: delay(runs[f"fo{fanout}"], fanout, f"{corner.name} FO{fanout} bench") for fanout in FANOUTS}
+    chain = {rate: cycle_swing(runs[f"chain{rate}"], f"{corner.name} chain at {rate} GHz") for rate in RATES_GHZ}
+    tpd, resistance, capacitance, wiring = hand_figures(corner, op, fo1, buf)
 
     return {
-        "levels": levels, "swing": least_swing, "swing_at": worst_output,
-        "supply": supply, "supply_state": supply_state, "supply_crossing": op["supply_crossing"],
-        "nominal_tail": nominal,
-        "mirror_switched": supply / nominal - 1, "mirror_crossing": op["supply_crossing"] / nominal - 1,
-        "crossing": op["crossing"], "headroom": least(tails)[1],
-        "delays": delays, "tpd_fo1": tpd_fo1, "tpd_fo4": tpd_fo4,
-        "chain": chain, "rate": highest_rate(chain), "rate_crossing": crossing_rate(chain),
-        "energy": corner.vdd * supply * tpd_fo4,
-        "resistance": resistance, "capacitance": node, "wiring": sum(buf.wiring(o) + buf.wiring(i) for o, i in OUTPUTS) / 2,
-        "hand_ratio": hand_ratio(tpd_fo1, resistance, node),
+        "swing": swing, "swing_at": swing_at, "supply": supply, "nominal_tail": nominal,
+        "mirror_switched": supply / nominal - 1, "mirror_crossing": tail_crossing / nominal - 1,
+        "crossing": need(fo1, "crossing", where), "headroom": headroom, "headroom_edge": headroom_edge,
+        "delays": delays, "chain": chain, "rate": highest_rate(chain), "rate_crossing": crossing_rate(chain),
+        "energy": corner.vdd * supply * delays[4]["tpd"],
+        "resistance": resistance, "capacitance": capacitance, "wiring": wiring,
+        "hand_ratio": hand_ratio(tpd, resistance, capacitance),
     }
 
 
@@ -459,37 +521,45 @@ def rows(results):
     def row(label, text):
         return label, [text(results[corner.name]) for corner in CORNERS]
 
+    def ps(value):
+        return f"{1e12 * value:.1f}"
+
+    nominal = results[CORNERS[0].name]["nominal_tail"]
+
     found = [
-        row("Supply, temperature", lambda f: None),
-        row("Least single-ended swing (mV)", lambda f: f"{1000 * f['swing']:.1f} ({f['swing_at']})"),
+        ("Models, supply, temperature", [f"{corner.mos}, {corner.res}, {corner.vdd:g} V, {corner.temp:g} C"
+                                         for corner in CORNERS]),
+        row("Least single-ended swing, both outputs and states (mV)",
+            lambda f: f"{1000 * f['swing']:.1f} ({f['swing_at']})"),
         row("Supply current, inputs switched (uA)", lambda f: f"{1e6 * f['supply']:.1f}"),
-        row("Mirror error, inputs switched", lambda f: f"{100 * f['mirror_switched']:+.1f} %"),
+        row(f"Mirror error against IREF x width ratio ({1e6 * nominal:.0f} uA), inputs switched",
+            lambda f: f"{100 * f['mirror_switched']:+.1f} %"),
+        row("Mirror error at the input crossing", lambda f: f"{100 * f['mirror_crossing']:+.1f} %"),
+        row("Tail Vds - Vdsat at the input crossing (mV)", lambda f: f"{1000 * f['headroom']:+.0f}"),
+        row("Tail Vds - Vdsat, least over the edge (mV)", lambda f: f"{1000 * f['headroom_edge']:+.0f}"),
         row("Input level at the crossing (V)", lambda f: f"{f['crossing']:.3f}"),
-        row("Supply current, inputs at the crossing (uA)", lambda f: f"{1e6 * f['supply_crossing']:.1f}"),
-        row("Mirror error, inputs at the crossing", lambda f: f"{100 * f['mirror_crossing']:+.1f} %"),
-        row("Tail Vds - Vdsat, inputs at the crossing (mV)", lambda f: f"{1000 * f['headroom']:+.0f}"),
     ]
     for fanout in FANOUTS:
         found += [
-            row(f"FO{fanout} delay, rising input (ps)", lambda f, n=fanout: f"{1e12 * f['delays'][n]['rise']:.1f}"),
-            row(f"FO{fanout} delay, falling input (ps)", lambda f, n=fanout: f"{1e12 * f['delays'][n]['fall']:.1f}"),
-            row(f"FO{fanout} output rise, 20 to 80 % (ps)", lambda f, n=fanout: f"{1e12 * f['delays'][n]['slew_rise']:.1f}"),
-            row(f"FO{fanout} output fall, 80 to 20 % (ps)", lambda f, n=fanout: f"{1e12 * f['delays'][n]['slew_fall']:.1f}"),
+            row(f"FO{fanout} delay, rising input (ps)", lambda f, n=fanout: ps(f["delays"][n]["rise"])),
+            row(f"FO{fanout} delay, falling input (ps)", lambda f, n=fanout: ps(f["delays"][n]["fall"])),
+            row(f"FO{fanout} output rise, 20 to 80 %, slower output (ps)", lambda f, n=fanout: ps(f["delays"][n]["slew_rise"])),
+            row(f"FO{fanout} output fall, 80 to 20 %, slower output (ps)", lambda f, n=fanout: ps(f["delays"][n]["slew_fall"])),
         ]
     found += [
-        row("Highest chain rate keeping 300 mV (grid)", lambda f: rate_text(f["rate"], f["chain"])),
-        row("Rate at which the chain falls through 300 mV", lambda f: crossing_text(f["rate_crossing"], f["chain"])),
+        row("Highest chain rate keeping 300 mV at stage three", lambda f: rate_text(f["rate"], f["chain"])),
+        row("Chain swing crosses 300 mV at (interpolated)", lambda f: crossing_text(f["rate_crossing"], f["chain"])),
     ]
-    found += [row(f"Stage-three swing at {rate} GHz (mV)", lambda f, r=rate: f"{f['chain'][r]:.1f}") for rate in RATES_GHZ]
+    found += [row(f"Stage-three swing at {rate} GHz, least cycle (mV)", lambda f, r=rate: f"{f['chain'][r]:.1f}")
+              for rate in RATES_GHZ]
     found += [
-        row("Energy per transition, VDD * IB * tPD (fJ)", lambda f: f"{1e15 * f['energy']:.1f}"),
+        row("Energy per transition, VDD x supply current x FO4 tPD (fJ)", lambda f: f"{1e15 * f['energy']:.1f}"),
+        row("FO4 tPD, mean of rising and falling input (ps)", lambda f: ps(f["delays"][4]["tpd"])),
         row("Load R from the levels and supply current (ohm)", lambda f: f"{f['resistance']:.0f}"),
-        row("Output node C, wiring + load gate + own junction (fF)", lambda f: f"{1e15 * f['capacitance']:.1f}"),
-        row("of which wiring (fF)", lambda f: f"{1e15 * f['wiring']:.1f}"),
-        row("FO1 delay over 0.69 * R * C", lambda f: f"{f['hand_ratio']:.2f}"),
+        row("Output node C at the crossing, FO1 (fF)", lambda f: f"{1e15 * f['capacitance']:.1f}"),
+        row("of which extracted wiring (fF)", lambda f: f"{1e15 * f['wiring']:.2f}"),
+        row("FO1 tPD over 0.69 x R x C", lambda f: f"{f['hand_ratio']:.2f}"),
     ]
-    label, _ = found[0]
-    found[0] = (label, [f"{corner.vdd:g} V, {corner.temp:g} C, {corner.mos}, {corner.res}" for corner in CORNERS])
     return found
 
 
@@ -514,8 +584,6 @@ def table(results, buf, bias, command, revision, changed):
     lines = [
         f"Generated by `python -m ubrix.char.buf_table` from `{shown(buf.path)}` and `{shown(bias.path)}`. "
         "Edit the benches, not this file.",
-        "",
-        "# ubx_buf characterisation",
         "",
         "| Figure | " + " | ".join(corner.name for corner in CORNERS) + " |",
         "|---|" + "---|" * len(CORNERS),

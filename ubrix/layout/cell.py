@@ -138,6 +138,15 @@ class CellLayout:
             if level != len(self.rows) - 1 and "VDD" in row.diffusions:
                 raise LayoutError(f"VDD diffusion in row {level}, which does not touch the VDD rail")
             choose_contacts(row, self.grid)
+        levels = {}
+        for level, row in enumerate(self.rows):
+            for net in row.diffusions:
+                if net not in RAILS:
+                    levels.setdefault(net, set()).add(level)
+        for net, found in levels.items():
+            if max(found) - min(found) > 1:
+                raise LayoutError(f"{self.name}: {net} joins rows {min(found)} and {max(found)}, which are not "
+                                  "neighbours; this drawer joins nets only through the channel between two rows")
         top = self.rows[-1]
         for index, net in enumerate(top.diffusions):
             if top.kind != "r" and top.straps[index] == "up" and net != "VDD":
@@ -314,6 +323,7 @@ class CellLayout:
         for net, x, y in stubs:
             finisher.bias_stub(net, x, y)
         self._ties(finisher)
+        self._check_metal2()
         finisher.frame()
         ports = [p for p in self.subckt.ports if p not in RAILS and p not in BIAS]
         finisher.signal_pins({port: self._connection(port) for port in ports})
@@ -338,6 +348,15 @@ class CellLayout:
                 half = grid.m2_line // 2
                 self.shapes.append(Rect("Metal2", x - half, y - reach, x + half, bus_y + reach, net))
                 self.ties.append((net, x))
+
+    def _check_metal2(self):
+        """Stubs and ties run across rows on Metal2, so two of other nets must keep the Metal2 space."""
+        wires = [shape for shape in self.shapes if shape.layer == "Metal2"]
+        for index, shape in enumerate(wires):
+            for other in wires[index + 1:]:
+                if other.net != shape.net and shape.gap(other) < self.grid.m2_space:
+                    raise LayoutError(f"{self.name}: the Metal2 of {shape.net} at x = {shape.x0 / 1000:.3f} um and of "
+                                      f"{other.net} at x = {other.x0 / 1000:.3f} um are closer than the Metal2 space")
 
     def _bus_span(self, channel, net):
         if channel < len(self.channels):

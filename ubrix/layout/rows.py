@@ -273,8 +273,15 @@ def choose_contacts(row, grid=None):
             raise LayoutError(f"gate {net} has fingers in separate groups of its row, which one bar cannot join")
         candidates = []
         for diffusion in range(indices[0], indices[-1] + 2):
-            if row.straps.get(diffusion) == "up" and diffusion not in taken:
+            # a contact beside another gate's finger would bring its bar within the poly space of that finger
+            beside_other = ((diffusion == indices[0] and diffusion > 0)
+                            or (diffusion == indices[-1] + 1 and diffusion < len(row.gates)))
+            if row.straps.get(diffusion) == "up" and diffusion not in taken and not beside_other:
                 candidates.append(diffusion)
+        own = [d for d in candidates if row.diffusions[d] == net]
+        if own:
+            # a gate tied to its own drain takes its contact under that drain, where the tie meets the bus
+            candidates = own
         if not candidates and grid is None:
             raise LayoutError(f"gate {net}: no diffusion beside its fingers leaves upwards, so its contact has no room")
         if not candidates:

@@ -1,6 +1,5 @@
-* Ideal stand-ins for ubx_bias and ubx_buf with the cells' ports. The deck that includes them sets
-* ry, ryn (load resistors), itail, gm (tail current and its slope in VBN), vbn0 (static VBN), and
-* shift and amp (VBN's offset and its 20 GHz sine amplitude during a transient).
+* Ideal ubx_bias and ubx_buf with the cells' ports, set by the including deck's parameters: loads ry and ryn,
+* tail current itail with slope gm in VBN, static VBN vbn0, and VBN's offset shift and 20 GHz sine amp in a transient
 
 .subckt ubx_bias IREF VBN VDD VSS
 rref IREF VSS 10k

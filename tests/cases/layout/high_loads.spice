@@ -1,8 +1,9 @@
 * 2.8 um load fingers, a little too tall for the slice
-.subckt high_loads A A_N Y Y_N VBN VBP VDD VSS
+* The loads keep a PMOS row, gated by LOAD_GATE: placement fails before any pin is drawn.
+.subckt high_loads A A_N Y Y_N VBN LOAD_GATE VDD VSS
 XM1 Y_N A CS VSS sg13_lv_nmos w=3u l=0.13u ng=3
 XM2 Y A_N CS VSS sg13_lv_nmos w=3u l=0.13u ng=3
 XM3 CS VBN VSS VSS sg13_lv_nmos w=8u l=0.52u ng=8
-XM4 Y_N VBP VDD VDD sg13_lv_pmos w=5.6u l=0.13u ng=2
-XM5 Y VBP VDD VDD sg13_lv_pmos w=5.6u l=0.13u ng=2
+XM4 Y_N LOAD_GATE VDD VDD sg13_lv_pmos w=5.6u l=0.13u ng=2
+XM5 Y LOAD_GATE VDD VDD sg13_lv_pmos w=5.6u l=0.13u ng=2
 .ends high_loads

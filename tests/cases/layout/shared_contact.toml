@@ -1,3 +1,3 @@
 route = "klayout.db"
 reason = "test case"
-rows = [["XM1", "XM2"]]
+rows = [["XM1", "XM2", "XM3"], ["XR1"]]

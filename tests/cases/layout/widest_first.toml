@@ -1,3 +1,3 @@
 route = "klayout.db"
 reason = "test case"
-rows = [["XM3"], ["XM1", "XM2"], ["XM4", "XM5"]]
+rows = [["XM3"], ["XM1", "XM2"], ["XR1", "XR2"]]

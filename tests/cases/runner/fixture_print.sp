@@ -2,14 +2,11 @@
 .include fixture.inc
 .param vdd=1.08
 vbn n 0 {vbn_fixture(vdd)}
-vbp p 0 {vbp_fixture(vdd)}
 rn n 0 1k
-rp p 0 1k
 .control
 set numdgt = 15
 op
 let vbn_at = v(n)
-let vbp_at = v(p)
-print vbn_at vbp_at
+print vbn_at
 .endc
 .end

@@ -1,2 +1,2 @@
 route = "klayout.db"
-rows = [["XM3"], ["XM1"], ["XM4", "XM5"]]
+rows = [["XM3"], ["XM1"], ["XR1", "XR2"]]

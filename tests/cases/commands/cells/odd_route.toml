@@ -1,2 +1,2 @@
 route = "magic"
-rows = [["XM3"], ["XM1", "XM2"], ["XM4", "XM5"]]
+rows = [["XM3"], ["XM1", "XM2"], ["XR1", "XR2"]]

@@ -1,7 +1,7 @@
-.subckt pair A A_N Y Y_N VBN VBP VDD VSS
+.subckt pair A A_N Y Y_N VBN VDD VSS
 XM1 Y_N A CS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 XM2 Y A_N CS VSS sg13_lv_nmos w=6u l=0.13u ng=3
 XM3 CS VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
-XM4 Y_N VBP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XM5 Y VBP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XR1 Y_N VDD VDD rppd w=0.5u l=2.41u
+XR2 Y VDD VDD rppd w=0.5u l=2.41u
 .ends pair

@@ -1,0 +1,6 @@
+* ubx_bias whose diode is 1 um long, against the tails' 0.5 um
+.subckt ubx_bias IREF VBN VDD VSS
+XM1 IREF IREF VSS VSS sg13_lv_nmos w=4u l=1u ng=2
+XM2 VSS VBN VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10
+XR1 IREF VBN VDD rppd w=0.5u l=2.41u
+.ends ubx_bias

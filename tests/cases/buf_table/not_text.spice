@@ -1,0 +1,4 @@
+* ubx_buf with a byte that is not UTF-8
+.subckt ubx_buf A A_N Y Y_N VBN VDD VSS
+XM1 Y_N A CS VSS sg13_lv_nmos w=6u l=0.13u ng=3 µ
+.ends ubx_buf

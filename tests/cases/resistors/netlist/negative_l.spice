@@ -1,0 +1,3 @@
+.subckt negative_l Y VDD VSS
+XR1 Y VDD VDD rppd w=0.5u l=-2.41u
+.ends negative_l

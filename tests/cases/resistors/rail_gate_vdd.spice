@@ -1,0 +1,8 @@
+* an always-on tail, gated by VDD
+.subckt rail_gate_vdd A A_N Y Y_N VDD VSS
+XM1 Y_N A CS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XM2 Y A_N CS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+XM3 CS VDD VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2
+XR1 Y_N VDD VDD rppd w=0.5u l=2.41u
+XR2 Y VDD VDD rppd w=0.5u l=2.41u
+.ends rail_gate_vdd

@@ -1,0 +1,3 @@
+route = "klayout.db"
+reason = "test case"
+rows = [["XA"], ["XD"], ["XR1"]]

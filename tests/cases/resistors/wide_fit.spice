@@ -1,0 +1,8 @@
+* 3.11 um loads: their pSD and EXTBlock reach the top of the pSD band exactly
+.subckt wide_fit A A_N Y Y_N VBN VDD VSS
+XM1 Y_N A CS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XM2 Y A_N CS VSS sg13_lv_nmos w=6u l=0.13u ng=3
+XM3 CS VBN VSS VSS sg13_lv_nmos w=24u l=0.5u ng=12
+XR1 Y_N VDD VDD rppd w=3.11u l=2.41u
+XR2 Y VDD VDD rppd w=3.11u l=2.41u
+.ends wide_fit

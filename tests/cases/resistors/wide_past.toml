@@ -1,0 +1,3 @@
+route = "klayout.db"
+reason = "test case"
+rows = [["XM3"], ["XM1", "XM2"], ["XR1", "XR2"]]

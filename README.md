@@ -2,7 +2,7 @@
 
 ubrix is a library of MOS current-mode logic (CML) cells for the IHP SG13G2 process, and a 1.2 V divide-by-4 prescaler built from them for a frequency synthesiser. Every cell uses the kit's `sg13_lv_nmos` and `sg13_lv_pmos` devices. Cells are slices of one height on our own site `ubx_cml`, so that they abut into a pitch-matched row.
 
-`ubx_buf` still has PMOS triode loads whose gates sit on a shared bias net `VBP`, with its tail mirrored from `VBN`. The architecture moves every load to an rppd resistor next.
+Loads are straight rppd resistors. Every tail is a mirror of the diode in `ubx_bias`, which takes a 50 uA reference current into `IREF` and drives `VBN` along a Metal3 track through every slice.
 
 The library also carries a study that ports the delay model of "Performance evaluation of the low-voltage CML D-latch topology" (Alioto, Mita, Palumbo) to MOS on extracted netlists.
 
@@ -38,7 +38,8 @@ The first `make` installs the packages into `.venv` (about a minute) and lists t
 
 | Cell | Function | Built | Open |
 |---|---|---|---|
-| `ubx_buf` | Y = A | layout, LEF, CDL, Verilog (function only) | Liberty, arcs, the routed test row, the measured table |
+| `ubx_bias` | VBN from IREF | layout, LEF, CDL, Verilog (black box), the `bias` bench | the routed test row |
+| `ubx_buf` | Y = A | layout, LEF, CDL, Verilog (function only), measured table `doc/tables/ubx_buf.md` | Liberty, arcs, the routed test row |
 
 Every other cell, the prescaler, the test row, the Liberty and `specify` views, the tables, the datasheets, all twelve specification rows and the planted faults are open. `signoff/pending` gives each with its reason.
 
@@ -48,7 +49,7 @@ Every other cell, the prescaler, the test row, the Liberty and `specify` views, 
 |---|---|
 | `make views` | copies the rebuilt LEF and CDL over the committed ones in `lef/` and `cdl/` (`signoff` compares the two on every run) |
 | `make review` | runs the schematic decks of the design reviews in `benches/review/` through our ngspice runner and prints their figures, which `doc/design_review.rst` quotes; a failed measure stops it |
-| `make bias` | simulates the schematic bias point of `ubx_buf` at both corners and prints the linear fit in `vdd` of the ideal bias sources that `signoff/ubrix.toml` uses until `ubx_bias` is drawn |
+| `make bias` | simulates the extracted `ubx_bias` with 50 uA at both corners and writes the ideal `VBN`, linear in `vdd`, that every other cell's checks use into `signoff/ubrix.toml` |
 | `make clean` | removes `build/` |
 
 ## Python packages

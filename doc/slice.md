@@ -11,12 +11,11 @@ Every ubrix cell is a slice on our site `ubx_cml`, 0.48 um wide and 13.44 um (32
 | ptap1 strip | Activ, pSD | 0.30 um under the VSS rail, 0.24 um in from each side, contacts on site centres |
 | ntap1 strip | Activ in NWell | 0.30 um under the VDD rail, 0.24 um in from each side, contacts on site centres |
 | VBN | Metal3 | track 2 (0.84 um), full width |
-| VBP | Metal3 | track 30 (12.60 um), full width |
 | NWell | NWell | from track 23 (9.66 um) to 0.39 um past the top edge, full width |
 | pSD band | pSD | from 9.66 um to 13.24 um, full width; also 0.30 um either side of the bottom edge |
 | Signal pins | Metal2 | 0.20 um wide, 0.84 um long, on site-centre tracks, true and complement adjacent |
 
-NMOS rows sit below 9.35 um and PMOS rows above 9.97 um, so that the wells and implants are the same in every slice and meet at abutment. The tap contacts sit on site centres, so a rail shared by two rows gets identical contacts from either side.
+NMOS rows sit below 9.35 um, and PMOS rows and rppd resistors sit in the band above 9.66 um. Every slice draws the NWell and pSD band, with or without a PMOS row, so that the wells and implants are the same in every slice and meet at abutment and the ntap strip always sits in NWell. The tap contacts sit on site centres, so a rail shared by two rows gets identical contacts from either side.
 
 ## Height
 
@@ -34,4 +33,14 @@ A cell's plan (`cells/NAME.toml`) lists its device rows from the bottom. Each ro
 |---|---|
 | Metal1 | straps, buses, gate pads, rails |
 | Metal2 | pins and their jogs, bias stubs |
-| Metal3 | VBN and VBP only |
+| Metal3 | VBN only |
+
+## Resistors
+
+Loads are straight rppd resistors laid along x in the NWell band, in a resistor row above the NMOS rows. Each is drawn as the kit's rppd device is: a GatPoly body under SalBlock, PolyRes and HeatRes, a head at each end with a contact bar and its Metal1 pad, and pSD and EXTBlock around it, every distance from the kit's rule table (Rppd, Sal, EXTB and CntB rules). The band's NWell is the resistor's bulk, so its schematic bulk terminal is `VDD`. A head on `VDD` is strapped up to the rail, a head on `VBN` takes a Metal2 stub to its track, and any other head is strapped down to a Metal1 bus in the channel below. Neighbours are turned so that the ends they share sit side by side. Resistor layers keep half the EXTBlock space (0.155 um) from the slice edge.
+
+`ubx_buf` holds its two 2.41 um loads side by side in 11.52 um, with their `VDD` heads in the middle. `ubx_bias` holds one 2.41 um rppd between the diode and the `VBN` track.
+
+## Gates that the drawer wires
+
+A gate reaches a signal pin, the `VBN` track (a Metal2 stub from its contact), or a drain of its own row (a Metal2 tie from its contact up to that drain's bus, as in the bias diode). A gate whose diffusions all leave downwards, such as the MOS capacitor in `ubx_bias`, takes its contact past the end of its row. A gate on a rail, a gate net that crosses rows, and a MOS diffusion on a bias net are refused.

@@ -14,9 +14,9 @@ CDL := build/cdl/ubrix.cdl
 LAYOUT_SRC := $(wildcard ubrix/*.py ubrix/layout/*.py ubrix/tech/*.py)
 TOOLS := signoff ngspice magic netgen klayout
 
-.PHONY: all setup tools gds lef cdl views review bias test unit signoff pending clean
+.PHONY: all setup tools gds lef cdl tables views review bias test unit signoff pending clean
 
-all: gds lef cdl
+all: gds lef cdl tables
 
 # PYTHON ENVIRONMENT
 # The project runs from its root, so only its pinned dependencies are installed, not the project itself.
@@ -51,10 +51,17 @@ build/lef/ubrix_site.lef: ubrix/template.py ubrix/layout/lef_writer.py $(SETUP)
 $(CDL): $(CELLS:%=cells/%.spice) ubrix/views/cdl.py ubrix/views/pins.py ubrix/netlist.py $(SETUP)
 	$(PYTHON) -m ubrix.views.cdl $@ $(CELLS)
 
+# MEASURED TABLE OF ubx_buf, FROM THE EXTRACTED NETLISTS AT BOTH CORNERS (about a minute on 8 cores)
+tables: build/tables/ubx_buf.md
+
+build/tables/ubx_buf.md: build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice ubrix/char/buf_table.py ubrix/char/runner.py $(wildcard benches/buf/*.sp) $(SETUP)
+	$(PYTHON) -m ubrix.char.buf_table build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice $@
+
 # COMMITTED VIEWS
 views: all
 	cp build/lef/*.lef lef/
 	cp $(CDL) cdl/
+	cp build/tables/*.md doc/tables/
 
 # REVIEW CASES (schematic decks, results in doc/design_review.rst)
 review: $(SETUP)

@@ -236,12 +236,12 @@ Before the rppd loads, ``ubx_bias`` and the redrawn ``ubx_buf`` were designed, o
      - medium
      - The default MOS model gives a MOS capacitor its full capacitance at any rate. The kit's NQS form shows 40 um2 at L = 0.5 um falling from 513 fF at 100 MHz to 163 fF at 10 GHz, so a ripple row credits the capacitor with about twice what it gives.
      - The capacitor keeps L = 0.5 um fingers and is not sized up to chase 20 GHz ripple; the VBN row's figure and limit are stated with the model used.
-     - The row ``vbn_disturbance``.
+     - The row ``vbn_disturbance`` runs on the default model, because a ``signoff`` deck cannot choose the NQS form: 3.20 mV (typ) and 2.44 mV (slow) on the extracted cells. The same deck with ``rfmode=1`` on the ten capacitor fingers, run outside ``signoff``, gave 3.28 and 2.56 mV.
    * - W6
      - medium
      - The VBN disturbance row had no limit. One neighbour toggling at 10 GHz moves VBN 2.11 mV p-p and a static victim's low level 5.8 mV p-p with no capacitor; six tails in phase move them 3.95 and 10.8 mV.
      - The row limits the static victim's low-level excursion plus the mean VBN shift to 5 mV p-p (one sixth of the 30 mV margin of the levels), with one toggling neighbour at a 10 GHz clock. The prescaler's benches carry its real tail count.
-     - The row ``vbn_disturbance``; the prescaler benches (pending).
+     - The row ``vbn_disturbance`` (3.20 mV typ, 2.44 mV slow, extracted); the prescaler benches (pending).
    * - W7
      - low
      - The drawer allows one length and finger width per row and no VSS diffusion above row 0, so the capacitor shares row 0 with the diode.
@@ -251,7 +251,7 @@ Before the rppd loads, ``ubx_bias`` and the redrawn ``ubx_buf`` were designed, o
      - medium
      - A signed swing error under a lone maximum passes any low swing (200 mV prints -50 %).
      - ``bias.swing_error_pct`` is the absolute error; the signed error is printed beside it.
-     - The ``bias`` bench and its tests.
+     - The ``bias`` bench and its tests. A later change judges the larger absolute error of the two outputs, so an output that swings too far fails too.
    * - W9
      - medium
      - A chain of five buffers keeps 299.9 mV at 8 GHz (slow) in schematic, so the grid answer flips between 6 and 8 GHz on 0.1 mV, and max minus min over a run counts overshoot.
@@ -271,7 +271,7 @@ Before the rppd loads, ``ubx_bias`` and the redrawn ``ubx_buf`` were designed, o
      - low
      - The mismatch row can hardly fail: over 30 samples the least swing is 372.7 mV, the mean 399.4 mV and the sd 12.4 mV. The kit's rppd mismatch draws average +0.85 % against nominal.
      - The 300 mV floor stays the limit, and the bench prints the least swing and the spread as well.
-     - The row ``bias_swing_mismatch``.
+     - The row ``bias_swing_mismatch``: on the extracted cells the least of 30 samples is 376.9 mV, with a mean of 396.4 mV and a sigma of 10.1 mV.
    * - W13
      - low
      - Rising and falling crossing delays are equal (18.341 and 18.339 ps at FO1), and the energy figure did not say which current and delay it used.

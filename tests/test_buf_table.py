@@ -29,7 +29,7 @@ def chain_levels(swing_mv, cycles=buf_table.MEASURED_CYCLES):
 
 
 def raw_results(buf, chain=None):
-    """Results of one corner as the benches return them, with every figure plausible and the picks even."""
+    """Results of one corner as the benches return them, plausible and equal wherever the table picks one."""
     chain = chain or {2: 420, 4: 410, 6: 340, 8: 290, 10: 230, 12: 180, 15: 130, 20: 80}
     edges = {"delay_rise": 20e-12, "delay_fall": 20e-12, "crossing": 1.02,
              "y_rise": 50e-12, "y_fall": 35e-12, "y_n_rise": 50e-12, "y_n_fall": 35e-12}
@@ -58,8 +58,8 @@ def test_magic_netlist():
     assert len(buf.gated("VBN")) == 12
     assert len(buf.gated("A")) == len(buf.gated("A_N")) == 3
     assert buf_table.mirror_ratio(buf, bias) == pytest.approx(6)
-    # Cw4, Cw10, Cw15 to Cw17 and the rest of the Y_N lines of the file
-    assert buf.wiring("Y") > 1e-15
+    # Cw10, Cw15, Cw21, Cw26, Cw31, Cw32 and Cw33
+    assert buf.wiring("Y") == pytest.approx(1.52503e-15)
 
 
 def test_schematic_netlist():
@@ -282,7 +282,7 @@ def test_failed_measure_in_a_run_fails_in_one_line(tmp_path, monkeypatch, capsys
     monkeypatch.setattr(buf_table, "RATES_GHZ", (8,))
     code, line = fails([*map(str, SCHEMATIC), str(tmp_path / "table.md")], capsys)
     assert code == 2
-    assert "typ_1p20V_25C fo1 bench: measure y_rise failed in ngspice" in line
+    assert line.endswith(f"{tmp_path}/runs/typ_1p20V_25C/fo1/deck.sp: measure y_rise failed in ngspice")
     assert not (tmp_path / "table.md").exists()
 
 

@@ -10,7 +10,7 @@ x5 a4 a4_n a5 a5_n vbn vdd 0 ubx_buf
 
 * VBN HOLD WHILE THE CHAIN SETTLES
 * The first edges draw gate charge from the five tails, and VBN takes about 10 ns to recover through the
-* diode. A 1 nF capacitor, charged to the operating point, holds VBN until %release and is then switched off.
+* diode. A 1 nF capacitor, charged to the operating point, holds VBN until t = %release s and is then switched off.
 chold hold 0 1n
 shold vbn hold release 0 holdswitch
 vrelease release 0 pwl(0 1 %release 1 %opened 0)

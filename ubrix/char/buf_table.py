@@ -419,12 +419,13 @@ def jobs(corner, buf, bias):
     return found
 
 
-def simulate(buf, bias, corners=CORNERS, workers=WORKERS, runs=RUNS):
+def simulate(buf, bias, corners=None, runs=None):
     """Raw results, corner name to run key to values; every run in its own folder."""
-    tasks = [(corner, key, text, want) for corner in corners for key, text, want in jobs(corner, buf, bias)]
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    runs = Path(runs or RUNS)
+    tasks = [(corner, key, text, want) for corner in corners or CORNERS for key, text, want in jobs(corner, buf, bias)]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [(corner, key, pool.submit(runner.run, text, want=want, folder=runs / corner.name / key,
-                                             timeout=TIMEOUT, source=f"{corner.name} {key} bench"))
+                                             timeout=TIMEOUT))
                    for corner, key, text, want in tasks]
         try:
             results = {}

@@ -41,7 +41,7 @@ The first `make` installs the packages into `.venv` (about a minute) and lists t
 | `ubx_bias` | VBN from IREF | layout, LEF, CDL, Verilog (black box), the `bias` bench | the routed test row |
 | `ubx_buf` | Y = A | layout, LEF, CDL, Verilog (function only), measured table `doc/tables/ubx_buf.md` | Liberty, arcs, the routed test row |
 
-Every other cell, the prescaler, the test row, the Liberty and `specify` views, the tables, the datasheets, all twelve specification rows and the planted faults are open. `signoff/pending` gives each with its reason.
+Every other cell, the prescaler, the test row, the Liberty and `specify` views, the other tables, the datasheets, eleven of the twelve specification rows and the planted faults are open. The row `bias_swing` passes, and so do two rows of our own: the same swing over 30 mismatch samples (`bias_swing_mismatch`) and the disturbance of `VBN` while a neighbour toggles at 10 GHz (`vbn_disturbance`). `signoff/pending` gives every open item with its reason.
 
 ## Other targets
 

@@ -7,14 +7,8 @@ from ubrix.layout.layers import LAYERS
 from ubrix.layout.lef_writer import LefError, write_lef
 from ubrix.layout.rows import Grid, LayoutError, build_row
 from ubrix.netlist import read_subckt
-from ubrix.tech.rules import load_rules
 
 CASES = "tests/cases/layout"
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return load_rules()
 
 
 @pytest.fixture(scope="module")

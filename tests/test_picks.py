@@ -3,26 +3,16 @@ from pathlib import Path
 
 import pytest
 
+from conftest import changed
+
 from ubrix import template
 from ubrix.layout import lclayout_driver as driver
 from ubrix.layout.cell import CellLayout, read_plan
 from ubrix.layout.finisher import Finisher
 from ubrix.layout.rows import Grid, LayoutError, Rect, Row, choose_contacts, draw_row, gate_pad, strap_ends
-from ubrix.tech.rules import Rules, load_rules
 
 CASES = Path(__file__).parent / "cases" / "layout"
 TRACK_VBN = round(template.bias_y("VBN") * 1000)
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return load_rules()
-
-
-@pytest.fixture(scope="module")
-def kit(rules):
-    return {key: round(value * 1000) for key, value in rules.values.items()
-            if isinstance(value, (int, float)) and not isinstance(value, bool)}
 
 
 @pytest.fixture(scope="module")
@@ -34,10 +24,6 @@ def grid(rules):
 def tech():
     from ubrix.tech import sg13g2
     return sg13g2
-
-
-def changed(rules, values):
-    return Rules(dict(rules.values, **values), f"kit table with {values}")
 
 
 def nm_of(rules, values):

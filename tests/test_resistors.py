@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import changed
+
 from ubrix import template
 from ubrix.errors import UbrixError
 from ubrix.layout.cell import CellLayout, build_cell, read_plan
@@ -14,7 +16,6 @@ from ubrix.layout.finisher import Finisher
 from ubrix.layout.resistors import ResistorGrid, build_resistor_row, draw_resistor_row
 from ubrix.layout.rows import LayoutError, gate_pad, nm, strap_ends
 from ubrix.netlist import Device, NetlistError, Resistor, Subckt, parse_value, read_subckt
-from ubrix.tech.rules import Rules, load_rules
 from ubrix.views.cdl import cdl_text
 from ubrix.views.pins import PinError, direction, use
 
@@ -26,17 +27,6 @@ SITE = nm(template.SITE)
 
 
 @pytest.fixture(scope="module")
-def rules():
-    return load_rules()
-
-
-@pytest.fixture(scope="module")
-def kit(rules):
-    return {key: round(value * 1000) for key, value in rules.values.items()
-            if isinstance(value, (int, float)) and not isinstance(value, bool)}
-
-
-@pytest.fixture(scope="module")
 def bias(rules):
     return build_cell("ubx_bias", root=ROOT, rules=rules)
 
@@ -44,10 +34,6 @@ def bias(rules):
 @pytest.fixture(scope="module")
 def buf(rules):
     return build_cell("ubx_buf", root=ROOT, rules=rules)
-
-
-def changed(rules, values):
-    return Rules(dict(rules.values, **values), f"kit table with {values}")
 
 
 def rule_of(rules, values):

@@ -106,6 +106,14 @@ def _logical_lines(path, text):
     return lines
 
 
+def read_lines(path):
+    """The logical lines of a SPICE file: comments dropped, continuations joined."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"no netlist at {path}")
+    return _logical_lines(path, _read_text(path))
+
+
 def read_subckt(path, name=None):
     """Subcircuit `name` (default: the file's stem, or its only subcircuit) of kit MOS devices."""
     path = Path(path)
@@ -113,7 +121,7 @@ def read_subckt(path, name=None):
         raise NetlistError(f"no netlist at {path}")
     current = None
     found = {}
-    for line in _logical_lines(path, _read_text(path)):
+    for line in read_lines(path):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":

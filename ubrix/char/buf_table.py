@@ -8,7 +8,7 @@ from string import Template
 
 from ubrix.char import runner
 from ubrix.errors import UbrixError, UsageError
-from ubrix.netlist import NetlistError, parse_value
+from ubrix.netlist import NetlistError, parse_value, read_lines
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "buf"
@@ -84,29 +84,7 @@ class Cell:
 
 # NETLISTS
 def logical_lines(path):
-    try:
-        data = Path(path).read_bytes()
-    except FileNotFoundError:
-        raise BufTableError(f"no netlist at {path}") from None
-    try:
-        text = data.decode("utf-8")
-    except UnicodeDecodeError as error:
-        raise BufTableError(f"{path}: not a text netlist (byte {error.start} is not UTF-8)") from None
-    if "\0" in text:
-        raise BufTableError(f"{path}: not a text netlist (NUL byte)")
-
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BufTableError(f"{path}: continuation '{line}' with nothing to continue")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    return read_lines(path)
 
 
 def read_cell(path, name, ports):

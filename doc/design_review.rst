@@ -134,7 +134,7 @@ Building ``ubx_buf`` changed the slice from the architecture: a taller slice, a 
      - ``tests/test_layout.py`` (``shared_contact`` and ``xor2`` cases).
    * - S4
      - high
-     - A 24-track slice fits the stacked latch only with NMOS fingers of 0.9 um or less. At the slow corner a 1 um-finger tail carries 6.3 % less current, and the hold swing with D opposite falls to 255 mV (334 mV with the tail on 2 um fingers), with the library bias fixture as it stood at commit f5d55b9 (``make review``).
+     - A 24-track slice fits the stacked latch only with NMOS fingers of 0.9 um or less. At the slow corner a 1 um-finger tail carries 6.3 % less current, and the hold swing with D opposite falls to 255 mV (334 mV with the tail on 2 um fingers) with the PMOS loads of commit f5d55b9. With the rppd loads of ``ubx_buf`` the same deck gives 343 mV against 374 mV (``make review``, ``benches/review/slice_stacked_hold_slow.sp``).
      - The slice is 32 tracks (13.44 um) with the NWell edge on track 23, which holds four rows of 2 um fingers. Every tail keeps 2 um fingers, the bias unit included.
      - ``benches/review/slice_tail_fingers.sp`` and ``slice_stacked_hold_slow.sp``; the hold bench of ``ubx_lat_st`` on its drawn finger split.
    * - S5

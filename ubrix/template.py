@@ -8,7 +8,8 @@ SITE = 0.48  # site width and vertical Metal2 tracks
 # 18 tracks held ubx_buf only with 1 um fingers. Its sized devices (a 12-finger tail of 2 um at
 # L = 0.5 um, 2 um pair and load fingers) need 9.72 um in three rows, and the stacked latch needs
 # four rows of 2 um fingers under the NWell edge, because 1 um tail fingers carry 6 % less current
-# and its hold swing at the slow corner fell to 255 mV. Four such rows fit in 32 tracks.
+# and its hold swing at the slow corner fell by about 30 mV (benches/review/slice_stacked_hold_slow.sp). Four such
+# rows fit in 32 tracks.
 TRACKS = 32
 HEIGHT = round(TRACKS * TRACK, 6)  # 13.44
 SITE_NAME = "ubx_cml"

@@ -21,7 +21,7 @@ NMOS rows sit below 9.35 um, and PMOS rows and rppd resistors sit in the band ab
 
 The architecture ("ubrix architecture", section Slice template) started at 18 tracks (7.56 um, twice the kit's `CoreSite`). With 1 um fingers `ubx_buf` fitted in it, but sizing at both corners asked for 2 um fingers: a tail of 24 um at 0.5 um length in 12 fingers (a 6-finger tail entered triode at the slow corner), a 6 um pair in 3 fingers and 4 um loads in 2 fingers. The row drawer reported that these three rows need 9.72 um.
 
-The height was then set by the stacked latch rather than the buffer. It has four rows (tail, clock pair, data and hold pairs, loads). In a 24-track slice its NMOS fingers would have to be 0.9 um or less. At the slow corner a 24 um tail in 1 um fingers carries 6.3 % less current than in 2 um fingers (`benches/review/slice_tail_fingers.sp`), and a schematic hold bench with D opposite on such a latch gives 255 mV of swing, against 334 mV with the tail on 2 um fingers and 344 mV with 2 um fingers throughout, with the bias fixture of commit f5d55b9 (`benches/review/slice_stacked_hold_slow.sp`; both run by `make review`). Four rows of 2 um fingers fit in 32 tracks (13.44 um), with the NWell edge on track 23. Later slices keep this height.
+The height was then set by the stacked latch rather than the buffer. It has four rows (tail, clock pair, data and hold pairs, loads). In a 24-track slice its NMOS fingers would have to be 0.9 um or less. At the slow corner a 24 um tail in 1 um fingers carries 6.3 % less current than in 2 um fingers (`benches/review/slice_tail_fingers.sp`), and a schematic hold bench with D opposite on such a latch gave 255 mV of swing with the PMOS loads of commit f5d55b9, against 334 mV with the tail on 2 um fingers and 344 mV with 2 um fingers throughout. With rppd loads the deck now gives 343, 374 and 379 mV, so narrow tail fingers still cost about 30 mV (`benches/review/slice_stacked_hold_slow.sp`; both run by `make review`). Four rows of 2 um fingers fit in 32 tracks (13.44 um), with the NWell edge on track 23. Later slices keep this height.
 
 NMOS rows are pushed up against the NWell edge, so the output straps between the pair and the loads stay short.
 

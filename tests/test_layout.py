@@ -102,7 +102,6 @@ def test_lef_of_the_built_cell_names_every_port(buf, tmp_path):
     ("xor2", "separate groups"),
     # the hold pair's outputs run down to the data pair and up to the loads
     ("lat_st", "Q in row 3 is needed both above and below"),
-    ("twotrack", "crosses the Y_N bus"),
     ("shared_contact", "no diffusion beside its fingers"),
     ("short_bus", "the Y bus is 180 nm long, shorter than the 290 nm that its Via1 needs"),
 ])
@@ -110,3 +109,19 @@ def test_wiring_the_drawer_cannot_do_is_refused(rules, name, message):
     plan = read_plan(f"{CASES}/{name}.toml")
     with pytest.raises(LayoutError, match=message):
         CellLayout(name, f"{CASES}/{name}.spice", plan, rules).build()
+
+
+def test_two_track_channel_takes_metal2_jumpers(rules):
+    cell = CellLayout("twotrack", f"{CASES}/twotrack.spice", read_plan(f"{CASES}/twotrack.toml"), rules).build()
+    channel = cell.channels[2]
+    assert len(channel) == 2
+    jumpers = [s for s in cell.shapes if s.layer == "Metal2" and s.y0 < channel[0][0] and s.y1 > channel[1][0]]
+    assert jumpers, "no strap was carried over the nearer bus"
+    far = {net for _, _, net in channel[1][2]} | {net for _, _, net in channel[0][2]}
+    assert {s.net for s in jumpers} <= far
+    # no Metal1 of one net comes within the Metal1 space of another
+    metal1 = [s for s in cell.shapes if s.layer == "Metal1" and s.net]
+    for index, shape in enumerate(metal1):
+        for other in metal1[index + 1:]:
+            if other.net != shape.net:
+                assert shape.gap(other) >= cell.grid.m1_space, (shape, other)

@@ -1,3 +1,4 @@
+import itertools
 import sys
 import tomllib
 from pathlib import Path
@@ -194,14 +195,64 @@ class CellLayout:
             for index, net in enumerate(lower.diffusions):
                 if lower.straps[index] == "up" and net not in RAILS:
                     nets.setdefault(net, []).append(self._x(lower, index))
+            ties = [(net, gate_pad(lower, self.grid, net)[0]) for net in self._tied(lower)]
         if channel < len(self.rows):
             upper = self.rows[channel]
             for index, net in enumerate(upper.diffusions):
                 if upper.straps[index] == "down" and net not in RAILS:
                     nets.setdefault(net, []).append(self._x(upper, index))
+        # a tie lands on its net's bus, which must already meet a strap there
+        for net, x in (ties if channel > 0 else []):
+            if net in nets:
+                nets[net].append(x)
         return nets
 
+    def order_tracks(self, channel, tracks):
+        """Stack the tracks of a channel so that the fewest straps need a jumper, and none meets a tie."""
+        if len(tracks) < 2:
+            return tracks
+        straps = []
+        lower, upper = self.rows[channel - 1], self.rows[channel]
+        for row, side in ((lower, "up"), (upper, "down")):
+            for index, net in enumerate(row.diffusions):
+                if row.straps[index] == side and net not in RAILS:
+                    straps.append((net, self._x(row, index), side))
+        ties = [(net, gate_pad(lower, self.grid, net)[0]) for net in self._tied(lower)]
+        clear = self.grid.m2_line + self.grid.m2_space
+        best = None
+        for order in itertools.permutations(range(len(tracks))):
+            stacked = [tracks[k] for k in order]
+            jumps = [(net, x) for net, x, side in straps if self._passes(stacked, side, x, net)]
+            clashes = sum(1 for net, x in jumps for other, tie_x in ties if other != net and abs(x - tie_x) < clear)
+            score = (clashes, len(jumps), order)
+            if best is None or score < best[0]:
+                best = (score, stacked)
+        if best[0][0]:
+            raise LayoutError(f"{self.name}: in channel {channel} a jumper meets a gate tie in every order of its tracks")
+        return best[1]
+
+    def _passes(self, tracks, side, x, net):
+        """Whether a strap from `side` to its net's track passes a nearer track's bus of another net."""
+        order = range(len(tracks)) if side == "up" else range(len(tracks) - 1, -1, -1)
+        reach = self.grid.strap // 2 + self.grid.m1_space
+        for k in order:
+            if any(other == net for _, _, other in tracks[k]):
+                return False
+            if any(start - reach < x < end + reach for start, end, _ in tracks[k]):
+                return True
+        raise LayoutError(f"{self.name}: {net} has no bus in its channel")
+
+    def _tied(self, row):
+        return [net for net in row.contacts if net in row.diffusions and net not in BIAS]
+
     def bus_tracks(self, nets, tied=()):
+        tracks = self._pack(nets, tied)
+        if len(tracks) > 1:
+            # in a channel of several tracks any bus may take a jumper's Via1, so every bus runs on past its ends
+            tracks = self._pack(nets, set(nets))
+        return tracks
+
+    def _pack(self, nets, tied):
         half = self.grid.strap // 2
         # a tied net's bus takes a Via1 over its strap, so it runs on past the strap by the via's end
         via = self.grid.via1 // 2 + self.grid.via1_end
@@ -238,8 +289,7 @@ class CellLayout:
         self.channels.append([])
         for level in range(1, len(self.rows)):
             lower, upper = self.rows[level - 1], self.rows[level]
-            lower_ties = {net for net in lower.contacts if net in lower.diffusions and net not in BIAS}
-            tracks = self.bus_tracks(self.channel_nets(level), lower_ties)
+            tracks = self.order_tracks(level, self.bus_tracks(self.channel_nets(level), set(self._tied(lower))))
             strap_top = strap_ends(lower, grid)[1]
             bus_bottom = strap_top + grid.m1_space
             buses = []
@@ -297,16 +347,20 @@ class CellLayout:
                 self.shapes.extend(draw_row(row, grid))
 
         # straps out to buses and rails
-        stubs = []
+        stubs, jumpers = [], []
         for level, row in enumerate(self.rows):
             low, high = strap_ends(row, grid)
             for index, net in enumerate(row.diffusions):
                 x = self._x(row, index)
                 if row.straps[index] == "bias":
                     stubs.append((net, x, (low + high) // 2))
+                elif row.straps[index] == "down" and net != "VSS" and self._crosses(level, "down", x, net):
+                    jumpers.append((x, self._landing(row, x, low, "down", net), self._bus_y(level, net), net))
                 elif row.straps[index] == "down":
                     target = 0 if net == "VSS" else self._bus_y(level, net)[1]
                     self._strap(x, target, low, net)
+                elif net != "VDD" and self._crosses(level + 1, "up", x, net):
+                    jumpers.append((x, self._landing(row, x, high, "up", net), self._bus_y(level + 1, net), net))
                 else:
                     target = self.height if net == "VDD" else self._bus_y(level + 1, net)[0]
                     self._strap(x, high, target, net)
@@ -316,6 +370,8 @@ class CellLayout:
                     self.shapes.append(Rect("Metal1", start, y0, end, y1, net))
 
         finisher = Finisher(self.name, self.width, grid, self.shapes)
+        for x, landing, (bus0, bus1), net in jumpers:
+            self._jumper(finisher, x, landing, (bus0 + bus1) // 2, net)
         for row in self.rows:
             for net in row.contacts:
                 if net in BIAS:
@@ -328,6 +384,31 @@ class CellLayout:
         ports = [p for p in self.subckt.ports if p not in RAILS and p not in BIAS]
         finisher.signal_pins({port: self._connection(port) for port in ports})
         self.pins = finisher.pins
+
+    # TWO-TRACK CHANNELS
+    def _crosses(self, channel, side, x, net):
+        """Whether a strap from `side` to the net's bus passes a nearer bus of another net."""
+        return self._passes([track for _, _, track in self.channels[channel]], side, x, net)
+
+    def _landing(self, row, x, edge, side, net):
+        """A Metal1 pad for a jumper's Via1 at the row's strap end; returns the via's y."""
+        grid = self.grid
+        if row.kind == "r":
+            return (strap_ends(row, grid)[0] + strap_ends(row, grid)[1]) // 2
+        half_width = grid.via1 // 2 + grid.via1_in_m1
+        height = grid.via1 + 2 * grid.via1_end
+        low, high = (edge - height, edge) if side == "up" else (edge, edge + height)
+        self.shapes.append(Rect("Metal1", x - half_width, low, x + half_width, high, net))
+        return (low + high) // 2
+
+    def _jumper(self, finisher, x, y_from, y_to, net):
+        """Metal2 over a nearer bus, from a strap's landing pad to its own bus."""
+        grid = self.grid
+        finisher.via1(x, y_from, net)
+        finisher.via1(x, y_to, net)
+        reach = grid.via1 // 2 + grid.m2_end
+        half = grid.m2_line // 2
+        self.shapes.append(Rect("Metal2", x - half, min(y_from, y_to) - reach, x + half, max(y_from, y_to) + reach, net))
 
     def _ties(self, finisher):
         """Metal2 from the gate pad of a gate tied to its own row's drain up to that drain's bus."""
@@ -388,36 +469,11 @@ class CellLayout:
                         return ("bus", start, end, (y0 + y1) // 2)
         raise LayoutError(f"port {net} reaches no gate pad or bus")
 
-    def check_crossings(self):
-        """A strap that runs to a farther bus track must not cross a nearer bus of another net."""
-        half = self.grid.strap // 2
-        for channel, buses in enumerate(self.channels):
-            if len(buses) < 2:
-                continue
-            for side, row_index in (("up", channel - 1), ("down", channel)):
-                if not 0 <= row_index < len(self.rows):
-                    continue
-                row = self.rows[row_index]
-                for index, net in enumerate(row.diffusions):
-                    if row.straps[index] != side or net in RAILS:
-                        continue
-                    x = row.diffusion_x(self.grid, index)
-                    order = range(len(buses)) if side == "up" else range(len(buses) - 1, -1, -1)
-                    for k in order:
-                        track = buses[k][2]
-                        if any(n == net for _, _, n in track):
-                            break
-                        for start, end, other in track:
-                            if start - half < x < end + half:
-                                raise LayoutError(f"{self.name}: the {net} strap crosses the {other} bus "
-                                                  f"in channel {channel}; two-track channels are not wired yet")
-
     def build(self):
         self.check_gates()
         self.assign_straps()
         self.place_x()
         self.place_y()
-        self.check_crossings()
         self.draw()
         return self
 

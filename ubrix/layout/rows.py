@@ -279,9 +279,13 @@ def choose_contacts(row, grid=None):
             if row.straps.get(diffusion) == "up" and diffusion not in taken and not beside_other:
                 candidates.append(diffusion)
         own = [d for d in candidates if row.diffusions[d] == net]
+        at_end = indices[0] == 0 or indices[-1] == len(row.gates) - 1
         if own:
             # a gate tied to its own drain takes its contact under that drain, where the tie meets the bus
             candidates = own
+        elif net in row.diffusions and at_end and grid is not None:
+            # a cross-coupled gate takes its contact past the row's end, where its tie is clear of every strap
+            candidates = []
         if not candidates and grid is None:
             raise LayoutError(f"gate {net}: no diffusion beside its fingers leaves upwards, so its contact has no room")
         if not candidates:

@@ -287,3 +287,73 @@ Before the rppd loads, ``ubx_bias`` and the redrawn ``ubx_buf`` were designed, o
      - ``signoff``'s LVS compares only the ends of a resistor, so the rule that its bulk is the net it is drawn over is never checked.
      - Our own test compares each rppd's bulk net, w and l in the extracted netlist with the schematic.
      - ``tests/test_resistors.py``.
+
+Review of ``ubx_lat_st``
+------------------------
+
+Before ``ubx_lat_st`` was sized and drawn, one reviewer with no part in it read the latch's plan, the library as built and the drawer, and ran about 1,500 short schematic transients of the latch, its clock driver and a divide-by-two made of two latches, with tails mirrored from the 50 uA diode and the kit's models. Nothing was extracted for the review. Eleven faults were found, X1 to X11. The decks stayed with the reviewer's scratch runs; each row gives the figures to repeat them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - high
+     - The plan shifts the whole clock down to give the tail headroom, but every 0.1 V of shift lowers the tail node further: at the slow corner shifts of 0, 0.1, 0.15, 0.2 and 0.25 V leave the tail -3, -28, -48, -72 and -99 mV from saturation. What a lower clock buys is a lower clock low, so the off clock device leaks 0.83 % instead of 3.44 % of the tail at 0.1 V.
+     - The clock swings 0.58 V from a level-shifting driver, high about 0.07 V under VDD and low about 0.65 V under it: the tail keeps +169 mV (typ) and -10 mV (slow), the off device leaks 0.02 %, and the latch holds 401.8 mV with D opposite at the slow corner (schematic). The architecture's text on the shift is left as it stands, since it is not ours to edit; this row records the change.
+     - ``levels`` of CK and CK_N in ``signoff/ubrix.toml``; the ``swing`` bench; ``doc/tables/ubx_lat_st.md``.
+   * - X2
+     - high
+     - The plan's 6 GHz (typ) and 4 GHz (slow) for a divide-by-two held only with an ideal clock and a ``ubx_buf`` as the load. With a sine through ``ubx_buf`` and a second divider as the load it kept 300 mV only to 4.52 and 3.38 GHz, because ``ubx_buf`` brings only 261 mV of clock at 6 GHz.
+     - The clock driver's input pair is 6 um, which gives 5.54 and 4.29 GHz in schematic; the extracted divider is compared with those figures, and each figure is an attempt at the ``div2_fmax`` rows.
+     - ``doc/tables/ubx_lat_st.md``; the attempt records of ``div2_fmax_typ`` and ``div2_fmax_slow`` (pending).
+   * - X3
+     - medium
+     - The plan's point takes 1.228 mA at the typical corner with its driver, over the 1.2 mA it set for a divider, and the prescaler budget counts no clock drivers, which bring it to about 3.0 mA against the 3.0 mA row.
+     - The chosen point takes 1.166 mA (typ) and 1.047 mA (slow) with its driver. The budget is the prescaler's to rewrite, with the second divider's driver at half current.
+     - ``prescaler_current`` (pending).
+   * - X4
+     - medium
+     - 8 um pairs in 1 um fingers are eight fingers, and an even count cannot chain the sampling pair into the hold pair in one diffusion strip.
+     - Odd counts: nine 1 um fingers in each pair device.
+     - ``drc`` and ``lvs`` on ``ubx_lat_st``.
+   * - X5
+     - medium
+     - The latch's outputs carry far more wiring than ``ubx_buf``'s (about 7.5 and 8.8 um2 of Metal1 and Metal2 against 1.9 um2), and each fF costs about 0.1 GHz of divider rate.
+     - The rate is measured on the extracted cell. Shorter output wiring is the next attempt at the divider's rate.
+     - ``doc/tables/ubx_lat_st.md``.
+   * - X6
+     - medium
+     - The drawer puts Q and Q_N on two tracks of the output channel with Metal2 jumpers, which adds wiring and a long parallel run of the two outputs.
+     - Not done yet: one track, with the pieces of an output joined by a Metal2 bridge that the hold gate's tie lands on.
+     - Pending row ``review:lat_st_one_track``.
+   * - X7
+     - medium
+     - A least Vds - Vdsat over every device always names the on clock device, a switch in triode (-169 mV typ, -182 mV slow), or an off device, whose Vdsat means nothing.
+     - ``headroom_st`` takes the least margin over the tail and the active pair's on devices, and prints the clock switch's Vds beside it.
+     - The ``headroom`` bench and its tests.
+   * - X8
+     - medium
+     - No cell of the library can drive the latch's shifted clock.
+     - The benches carry the driver as a stated circuit (6 um pair, 44 um tail, 1 um by 4.4 um rppd loads under a shared 3 um by 0.81 um rppd).
+     - Pending row ``review:clock_driver_cell``.
+   * - X9
+     - low
+     - A 340 uA tail is 13.6 fingers of 2 um, and a 28 um tail runs 5.5 % under its diode copy at the pair's common source.
+     - 28 um in 14 fingers, with the rppd length set from the measured current: l = 2.09 um for 400 mV at the typical corner.
+     - The ``swing`` bench; ``doc/tables/ubx_lat_st.md``.
+   * - X10
+     - low
+     - A ``ubx_buf``-sized clock driver is not too weak: it still divides to 8 GHz at the typical corner, but keeps 300 mV only to 5.26 and 3.62 GHz.
+     - The bench states its driver and this trade (1.1 to 1.4 GHz for 0.3 mA).
+     - ``doc/tables/ubx_lat_st.md``.
+   * - X11
+     - low
+     - A divider started from its symmetric operating point shows 61 mV at 4 GHz (slow) after 12 cycles, a false low rate.
+     - Divider benches start from a set state and check that the two latches differ before measuring.
+     - ``doc/tables/ubx_lat_st.md`` and ``tests/test_lat_table.py``.

@@ -452,10 +452,14 @@ def test_single_ended_pin_takes_one_track(bias, kit):
     centre = (pin.x0 + pin.x1) // 2
     assert (centre - SITE // 2) % SITE == 0
     assert pin.x1 - pin.x0 == nm(template.PIN_WIDTH) and pin.y1 - pin.y0 == 2 * nm(template.PIN_HALF_LENGTH)
-    x, y = gate_pad(bias.rows[0], bias.grid, "IREF")
-    assert pin.y0 < y < pin.y1
+    # the pin takes its via at the diode's gate pad or on the IREF bus, whichever needs the shorter jog
+    places = [(kind, start, end, y) for kind, start, end, y in bias._connection("IREF")]
+    assert {kind for kind, *_ in places} == {"pad", "bus"}
     jogs = [s for s in bias.pins["IREF"] if s is not pin]
-    assert len(jogs) == 1 and jogs[0].x0 <= min(x, centre) and jogs[0].x1 >= max(x, centre)
+    assert len(jogs) == 1
+    jog_y = (jogs[0].y0 + jogs[0].y1) // 2
+    assert any(y == jog_y and jogs[0].x1 >= start and jogs[0].x0 <= end for _, start, end, y in places)
+    assert pin.y0 < jog_y < pin.y1 and jogs[0].x0 <= centre <= jogs[0].x1
 
 
 # NWELL AND pSD BAND IN EVERY SLICE

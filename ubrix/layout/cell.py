@@ -458,16 +458,20 @@ class CellLayout:
         self.shapes.append(Rect("Metal1", x - half, y0, x + half, y1, net))
 
     def _connection(self, net):
+        """Every gate pad and bus where a pin of `net` may take its via."""
+        found = []
         for row in self.rows:
             if net in row.contacts:
                 x, y = gate_pad(row, self.grid, net)
-                return ("pad", x, x, y)
+                found.append(("pad", x, x, y))
         for channel, buses in enumerate(self.channels):
             for y0, y1, track in buses:
                 for start, end, other in track:
                     if other == net:
-                        return ("bus", start, end, (y0 + y1) // 2)
-        raise LayoutError(f"port {net} reaches no gate pad or bus")
+                        found.append(("bus", start, end, (y0 + y1) // 2))
+        if not found:
+            raise LayoutError(f"port {net} reaches no gate pad or bus")
+        return found
 
     def build(self):
         self.check_gates()

@@ -1,3 +1,5 @@
+import itertools
+
 from ubrix import template
 from ubrix.layout.rows import LayoutError, Rect, nm
 
@@ -117,20 +119,24 @@ class Finisher:
             raise LayoutError(f"port {orphans[0]} has no true side")
         sites = self.width // nm(template.SITE)
         placed = [s for s in self.shapes if s.layer == "Metal2"]
+        # a port may be reached at a gate pad or along a bus; each is tried
+        options = {port: [value] if isinstance(value[0], str) else list(value) for port, value in connections.items()}
         for pair in pairs:
             best = None
             orders = (pair, pair[::-1]) if len(pair) == 2 else (pair,)
             for track in range(sites - len(pair) + 1):
                 for order in orders:
-                    trial, vias, cost = [], [], 0
-                    for offset, net in enumerate(order):
-                        x = nm(template.pin_track_x(track + offset))
-                        via_x, via_y, shapes = self._pin_shapes(net, connections[net], x)
-                        cost += abs(via_x - x)
-                        trial.extend(shapes)
-                        vias.append((via_x, via_y, net))
-                    if self._fits(trial, placed) and self._fits(trial[2:], trial[:2]) and (best is None or cost < best[0]):
-                        best = (cost, trial, vias)
+                    for chosen in itertools.product(*(options[net] for net in order)):
+                        trial, vias, cost = [], [], 0
+                        for offset, (net, connection) in enumerate(zip(order, chosen)):
+                            x = nm(template.pin_track_x(track + offset))
+                            via_x, via_y, shapes = self._pin_shapes(net, connection, x)
+                            cost += abs(via_x - x)
+                            trial.extend(shapes)
+                            vias.append((via_x, via_y, net))
+                        fits = self._fits(trial, placed) and self._fits(trial[2:], trial[:2])
+                        if fits and (best is None or cost < best[0]):
+                            best = (cost, trial, vias)
             if best is None and len(pair) == 1:
                 raise LayoutError(f"{self.name}: no Metal2 track for {pair[0]}")
             if best is None:

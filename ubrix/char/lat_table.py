@@ -1,0 +1,440 @@
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ubrix.char import buf_table, runner
+from ubrix.char.buf_table import CORNERS, IREF, RATES_GHZ, Deck, greatest, least, need, shown
+from ubrix.errors import UsageError
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "benches" / "lat"
+RUNS = runner.RUNS / "lat_table"
+USAGE = "usage: python -m ubrix.char.lat_table LAT.spice BUF.spice BIAS.spice TABLE.md"
+
+LAT_PORTS = ("D", "D_N", "CK", "CK_N", "Q", "Q_N", "VBN", "VDD", "VSS")
+
+# name, CK high, D high, Q high; in the order that states.sp drives them
+STATES = (
+    ("transparent, D high", True, True, True),
+    ("hold, D equal, Q high", False, True, True),
+    ("hold, D opposite, Q high", False, False, True),
+    ("transparent, D low", True, False, False),
+    ("hold, D equal, Q low", False, False, False),
+    ("hold, D opposite, Q low", False, True, False),
+)
+KINDS = ("transparent", "hold, D equal", "hold, D opposite")
+PHASE = 2e-9  # s, each state
+EDGE = 30e-12  # s, input edges of the state bench
+
+FLOOR_MV = buf_table.FLOOR_MV
+SETTLE_PERIODS = 20
+MEASURED_CYCLES = 8  # output cycles, two clock periods each
+HOLD_PERIODS = 4  # VBN held by the divider bench's capacitor
+POINTS_PER_PERIOD = 200
+OUTPUTS = ("q1", "q1_n", "q2", "q2_n")
+PAIRS = ("q1", "q2")
+WORKERS = 4
+TIMEOUT = 600  # s, a hung ngspice fails the run
+SECOND_TOLERANCE = 0.15  # CK-to-Q of the second simulation within 15 %
+
+
+class LatTableError(buf_table.BufTableError):
+    pass
+
+
+# NETLISTS
+def read_netlists(lat_path, buf_path, bias_path):
+    lat = buf_table.read_cell(lat_path, "ubx_lat_st", LAT_PORTS)
+    buf, bias = buf_table.read_netlists(buf_path, bias_path)
+    for net in ("D", "D_N", "CK", "CK_N", "VBN"):
+        if not lat.gated(net):
+            raise LatTableError(f"{lat.path}: no MOS of ubx_lat_st has its gate on {net}")
+    buf_table.mirror_ratio(lat, bias)
+    return lat, buf, bias
+
+
+# FIGURES
+def sign(value):
+    return value > 0
+
+
+def check_states(values, where):
+    """(Q, Q_N, CK, CK_N) of every state, after checking that each state had the CK, D and Q that it names."""
+    levels = {}
+    for index, (name, clock, data, stored) in enumerate(STATES):
+        q, q_n, ck, ck_n = (need(values, f"{node}{index}", where) for node in ("q", "q_n", "ck", "ck_n"))
+        d = need(values, f"d{index}", where)
+        if sign(ck - ck_n) != clock or sign(d) != data:
+            raise LatTableError(f"{where}: state '{name}' had CK - CK_N = {ck - ck_n:+.3f} V "
+                                f"and D - D_N = {d:+.3f} V")
+        if sign(q - q_n) != stored:
+            raise LatTableError(f"{where}: state '{name}' has Q {q:.3f} V and Q_N {q_n:.3f} V, "
+                                f"so the latch lost its value")
+        levels[name] = (q, q_n, ck, ck_n)
+    return levels
+
+
+def swings(levels):
+    """Single-ended swings in volts from the levels of every state.
+
+    For each output its lowest high level less its highest low level over all states, and in each state the
+    high output less the low output.
+    """
+    found = {}
+    for index, output in enumerate(("Q", "Q_N")):
+        high = {name: levels[name][index] for name, _, _, stored in STATES if stored == (index == 0)}
+        low = {name: levels[name][index] for name, _, _, stored in STATES if stored != (index == 0)}
+        high_at, lowest_high = least(high)
+        low_at, highest_low = greatest(low)
+        found[f"{output}, 1 in {high_at}, 0 in {low_at}"] = lowest_high - highest_low
+    for name, _, _, stored in STATES:
+        q, q_n = levels[name][:2]
+        found[name] = q - q_n if stored else q_n - q
+    return found
+
+
+def clock_levels(levels):
+    """Least high and greatest low of CK and CK_N over every state, in volts."""
+    high = {f"{name}, {pin}": levels[name][2 + index] for name, clock, _, _ in STATES
+            for index, pin in enumerate(("CK", "CK_N")) if clock == (index == 0)}
+    low = {f"{name}, {pin}": levels[name][2 + index] for name, clock, _, _ in STATES
+           for index, pin in enumerate(("CK", "CK_N")) if clock != (index == 0)}
+    return least(high)[1], greatest(low)[1]
+
+
+def arcs(values, where):
+    """CK-to-Q and D-to-Q in seconds, and the least swing that the delay bench held, in volts."""
+    held = {"Q low, hold, D opposite": -need(values, "held_low", where),
+            "Q high, hold, D opposite": need(values, "held_high", where),
+            "Q high, transparent": need(values, "open_high", where),
+            "Q low, transparent": -need(values, "open_low", where)}
+    for state, swing in held.items():
+        if swing <= 0:
+            raise LatTableError(f"{where}: Q - Q_N is {swing:+.3f} V the wrong way in state '{state}' "
+                                f"before its edge")
+    opposite = {"Q low": need(values, "d_held_low", where), "Q high": -need(values, "d_held_high", where)}
+    for state, difference in opposite.items():
+        if difference <= 0:
+            raise LatTableError(f"{where}: D was not opposite the stored {state} before the CK edge "
+                                f"(D - D_N {'+' if state == 'Q low' else '-'}{difference:.3f} V the wrong way)")
+    found = {}
+    for name in ("ckq_rise", "ckq_fall", "dq_rise", "dq_fall"):
+        found[name] = need(values, name, where)
+        if found[name] <= 0:
+            raise LatTableError(f"{where}: {name} {found[name]:g} s is not positive")
+    found["ckq"] = (found["ckq_rise"] + found["ckq_fall"]) / 2
+    found["dq"] = (found["dq_rise"] + found["dq_fall"]) / 2
+    found["swing_at"], found["swing"] = least(held)
+    return found
+
+
+def cycle_swing(values, where, cycles=MEASURED_CYCLES):
+    """Least swing of any divider output over every measured output cycle, in mV."""
+    per_cycle = {}
+    for output in OUTPUTS:
+        for cycle in range(cycles):
+            high, low = need(values, f"{output}_high{cycle}", where), need(values, f"{output}_low{cycle}", where)
+            if high < low:
+                raise LatTableError(f"{where}: {output} has its high level {high:g} V below its low level {low:g} V")
+            per_cycle[f"{output} cycle {cycle}"] = 1000 * (high - low)
+    return least(per_cycle)[1]
+
+
+def divides(values, period, start, cycles=MEASURED_CYCLES):
+    """True if both output pairs cross once each clock period through the measured cycles."""
+    for pair in PAIRS:
+        times = [values.get(f"{pair}_cross{index}") for index in range(1, 2 * cycles + 1)]
+        if None in times or times[0] > start + 1.5 * period:
+            return False
+        if any(not 0.5 * period <= later - earlier <= 1.5 * period for earlier, later in zip(times, times[1:])):
+            return False
+    return True
+
+
+def highest_rate(divider, floor=FLOOR_MV):
+    """Highest grid rate at and below which every grid rate divides and keeps `floor`, or None."""
+    passed = None
+    for rate in sorted(divider):
+        swing, divided = divider[rate]
+        if not divided or swing < floor:
+            break
+        passed = rate
+    return passed
+
+
+def crossing_rate(divider, floor=FLOOR_MV):
+    """Rate at which the swing falls through `floor`, interpolated between the last pass and the first failure.
+
+    None if no rate passes, every rate passes, or the first failure does not divide at all.
+    """
+    rates = sorted(divider)
+    passed = highest_rate(divider, floor)
+    if passed is None or passed == rates[-1]:
+        return None
+    failed = rates[rates.index(passed) + 1]
+    (above, _), (below, divided) = divider[passed], divider[failed]
+    if not divided:
+        return None
+    return passed + (above - floor) / (above - below) * (failed - passed)
+
+
+# DECKS
+def fill(name, **fields):
+    path = BENCHES / name
+    try:
+        return Deck(path.read_text()).substitute(**fields)
+    except FileNotFoundError:
+        raise LatTableError(f"no bench template at {path}") from None
+    except KeyError as error:
+        raise LatTableError(f"{path}: no value for %{error.args[0]}") from None
+    except ValueError as error:
+        raise LatTableError(f"{path}: {error}") from None
+
+
+def deck(bench, corner, netlists, body, **fields):
+    lat, buf, bias = netlists
+    head = fill("header.sp", bench=bench, corner=corner.name, mos=corner.mos, res=corner.res, temp=corner.temp,
+                vdd=corner.vdd, lat=lat.path.resolve(), buf=buf.path.resolve(), bias=bias.path.resolve(),
+                clock=fill("clock.sp"))
+    return head + fill(body, **fields)
+
+
+def states_deck(corner, netlists):
+    times = {}
+    changes = (1, 2, 3, 4, 5)  # CK falls, D falls, CK rises, CK falls, D rises
+    for index in changes:
+        times[f"t{index}"] = f"{index * PHASE:.6g}"
+        times[f"t{index}e"] = f"{index * PHASE + EDGE:.6g}"
+    measures = []
+    for index in range(len(STATES)):
+        at = f"at={(index + 1) * PHASE - 0.05e-9:.6g}"
+        measures += [f".meas tran {node}{index} find v({node}) {at}" for node in ("q", "q_n", "ck", "ck_n")]
+        measures += [f".meas tran d{index} find par('v(d) - v(d_n)') {at}",
+                     f".meas tran supply{index} find par('-i(vdut)') {at}",
+                     f".meas tran driver{index} find par('-i(vclk)') {at}"]
+    return deck("states", corner, netlists, "states.sp", phase=f"{PHASE:.6g}", step=f"{PHASE / 400:.6g}",
+                stop=f"{len(STATES) * PHASE:.6g}", measures="\n".join(measures), **times)
+
+
+def delay_deck(corner, netlists):
+    return deck("CK-to-Q and D-to-Q", corner, netlists, "delay.sp")
+
+
+def divider_window(rate_ghz):
+    period = 1e-9 / rate_ghz
+    return period, SETTLE_PERIODS * period
+
+
+def divider_deck(corner, netlists, rate_ghz):
+    period, start = divider_window(rate_ghz)
+    lines = []
+    for cycle in range(MEASURED_CYCLES):
+        window = f"from={start + 2 * cycle * period:.6g} to={start + 2 * (cycle + 1) * period:.6g}"
+        for output in OUTPUTS:
+            lines.append(f".meas tran {output}_high{cycle} max v({output}) {window}")
+            lines.append(f".meas tran {output}_low{cycle} min v({output}) {window}")
+    for pair in PAIRS:
+        lines += [f".meas tran {pair}_cross{index} when v({pair})=v({pair}_n) cross={index} td={start:.6g}"
+                  for index in range(1, 2 * MEASURED_CYCLES + 1)]
+    return deck(f"divide-by-two at {rate_ghz} GHz", corner, netlists, "divider.sp",
+                frequency=f"{rate_ghz}g", load="xnext q2 q2_n vbn vdd ckload",
+                release=f"{HOLD_PERIODS * period:.6g}", opened=f"{(HOLD_PERIODS + 0.01) * period:.6g}",
+                step=f"{period / POINTS_PER_PERIOD:.6g}",
+                stop=f"{start + 2 * MEASURED_CYCLES * period:.6g}", cycles="\n".join(lines))
+
+
+# RUNS
+STATES_WANT = tuple(f"{name}{index}" for index in range(len(STATES))
+                    for name in ("q", "q_n", "ck", "ck_n", "d", "supply", "driver"))
+DELAY_WANT = ("ckq_rise", "ckq_fall", "dq_rise", "dq_fall", "held_low", "d_held_low", "held_high", "d_held_high",
+              "open_high", "open_low")
+DIVIDER_WANT = tuple(f"{output}_{level}{cycle}" for output in OUTPUTS for level in ("high", "low")
+                     for cycle in range(MEASURED_CYCLES))
+CROSSINGS = tuple(f"{pair}_cross{index}" for pair in PAIRS for index in range(1, 2 * MEASURED_CYCLES + 1))
+
+
+def jobs(corner, netlists):
+    """(key, deck, wanted names, names that may fail) of every run at one corner."""
+    found = [("states", states_deck(corner, netlists), STATES_WANT, ()),
+             ("delay", delay_deck(corner, netlists), DELAY_WANT, ())]
+    found += [(f"div{rate}", divider_deck(corner, netlists, rate), DIVIDER_WANT, CROSSINGS) for rate in RATES_GHZ]
+    return found
+
+
+def simulate(netlists, corners=None, runs=None):
+    """Raw results, corner name to run key to values; every run in its own folder."""
+    runs = Path(runs or RUNS)
+    tasks = [(corner, key, text, want, may_fail) for corner in corners or CORNERS
+             for key, text, want, may_fail in jobs(corner, netlists)]
+    # the long divider runs first, so that four workers finish together
+    tasks.sort(key=lambda task: -int(task[1][3:]) if task[1].startswith("div") else 0)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [(corner, key, pool.submit(runner.run, text, want=want, may_fail=may_fail,
+                                             folder=runs / corner.name / key, timeout=TIMEOUT))
+                   for corner, key, text, want, may_fail in tasks]
+        try:
+            results = {}
+            for corner, key, future in futures:
+                results.setdefault(corner.name, {})[key] = future.result()
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    return results
+
+
+def figures(corner, raw, netlists):
+    """Table figures of one corner from its raw results."""
+    lat, _, bias = netlists
+    runs = {key: need(raw, key, corner.name) for key in ["states", "delay"] + [f"div{rate}" for rate in RATES_GHZ]}
+
+    where = f"{corner.name} state bench"
+    levels = check_states(runs["states"], where)
+    swing_at, swing = least(swings(levels))
+    supply_at, supply = greatest({name: need(runs["states"], f"supply{index}", where)
+                                  for index, (name, _, _, _) in enumerate(STATES)})
+    driver = greatest({name: need(runs["states"], f"driver{index}", where)
+                       for index, (name, _, _, _) in enumerate(STATES)})[1]
+    clock_high, clock_low = clock_levels(levels)
+    nominal = IREF * buf_table.mirror_ratio(lat, bias)
+
+    delays = arcs(runs["delay"], f"{corner.name} delay bench")
+    divider = {}
+    for rate in RATES_GHZ:
+        period, start = divider_window(rate)
+        where = f"{corner.name} divider at {rate} GHz"
+        divider[rate] = (cycle_swing(runs[f"div{rate}"], where), divides(runs[f"div{rate}"], period, start))
+
+    return {
+        "swing": swing, "swing_at": swing_at, "supply": supply, "supply_at": supply_at, "nominal_tail": nominal,
+        "mirror": supply / nominal - 1, "driver": driver, "clock_high": clock_high, "clock_low": clock_low,
+        "delays": delays, "divider": divider,
+        "rate": highest_rate(divider), "rate_crossing": crossing_rate(divider),
+        "energy": corner.vdd * supply * delays["ckq"], "vdd": corner.vdd,
+    }
+
+
+# TABLE
+def rate_text(rate, divider):
+    if rate is None:
+        return f"below {min(divider)} GHz"
+    return f"{rate} GHz"
+
+
+def crossing_text(value, divider):
+    if value is not None:
+        return f"{value:.2f} GHz"
+    passed = highest_rate(divider)
+    if passed is None:
+        return f"below {min(divider)} GHz"
+    if passed == max(divider):
+        return f"above {max(divider)} GHz"
+    failed = min(rate for rate in divider if rate > passed)
+    return f"between {passed} and {failed} GHz (no division at {failed} GHz)"
+
+
+def divider_text(swing, divided):
+    return f"{swing:.1f}" if divided else f"{swing:.1f}, no division"
+
+
+def rows(results):
+    """(label, text per corner) of every table row."""
+    def row(label, text):
+        return label, [text(results[corner.name]) for corner in CORNERS]
+
+    def ps(value):
+        return f"{1e12 * value:.1f}"
+
+    nominal = results[CORNERS[0].name]["nominal_tail"]
+    found = [
+        ("Models, supply, temperature", [f"{corner.mos}, {corner.res}, {corner.vdd:g} V, {corner.temp:g} C"
+                                         for corner in CORNERS]),
+        row("Least single-ended swing, Q and Q_N, every state (mV)",
+            lambda f: f"{1000 * f['swing']:.1f} ({f['swing_at']})"),
+        row("Supply current, greatest state (uA)", lambda f: f"{1e6 * f['supply']:.1f} ({f['supply_at']})"),
+        row(f"Supply current against IREF x width ratio ({1e6 * nominal:.0f} uA)",
+            lambda f: f"{100 * f['mirror']:+.1f} %"),
+        row("Clock driver supply current, greatest state (uA)", lambda f: f"{1e6 * f['driver']:.1f}"),
+        row("Clock at the pins, greatest low to least high (V)",
+            lambda f: f"vdd - {f['vdd'] - f['clock_low']:.3f} to vdd - {f['vdd'] - f['clock_high']:.3f}"),
+        row("CK to Q, Q rising (ps)", lambda f: ps(f["delays"]["ckq_rise"])),
+        row("CK to Q, Q falling (ps)", lambda f: ps(f["delays"]["ckq_fall"])),
+        row("D to Q, Q rising (ps)", lambda f: ps(f["delays"]["dq_rise"])),
+        row("D to Q, Q falling (ps)", lambda f: ps(f["delays"]["dq_fall"])),
+        row("Least swing in the delay bench (mV)",
+            lambda f: f"{1000 * f['delays']['swing']:.1f} ({f['delays']['swing_at']})"),
+        row("Highest divide-by-two rate keeping 300 mV", lambda f: rate_text(f["rate"], f["divider"])),
+        row("Divider swing crosses 300 mV at (interpolated)",
+            lambda f: crossing_text(f["rate_crossing"], f["divider"])),
+    ]
+    found += [row(f"Divider swing at {rate} GHz, least output and cycle (mV)",
+                  lambda f, r=rate: divider_text(*f["divider"][r])) for rate in RATES_GHZ]
+    found += [
+        row("Energy, VDD x greatest-state supply current x CK-to-Q tPD (fJ)", lambda f: f"{1e15 * f['energy']:.1f}"),
+        row("CK-to-Q tPD, mean of Q rising and falling (ps)", lambda f: ps(f["delays"]["ckq"])),
+        row("D-to-Q tPD, mean of Q rising and falling (ps)", lambda f: ps(f["delays"]["dq"])),
+    ]
+    return found
+
+
+def table(results, netlists, command, revision, changed):
+    lat, buf, bias = netlists
+    lines = [
+        f"Generated by `python -m ubrix.char.lat_table` from `{shown(lat.path)}`, `{shown(buf.path)}` and "
+        f"`{shown(bias.path)}`. Edit the benches, not this file.",
+        "",
+        "| Figure | " + " | ".join(corner.name for corner in CORNERS) + " |",
+        "|---|" + "---|" * len(CORNERS),
+    ]
+    lines += [f"| {label} | " + " | ".join(texts) + " |" for label, texts in rows(results)]
+    lines += [
+        "",
+        "VBN comes from ubx_bias at IREF = 50 uA. The latches under test have their own supply, and its current "
+        "is the one in the table and in the energy. The clock path is the one proposed by the issue 8 design "
+        "review: a data-level clock drives a ubx_buf, which drives a level-shifting CML driver (6 um pair, 44 um "
+        "tail, two rppd loads of w = 1 um and l = 4.4 um hung from one shared rppd of w = 3 um and l = 0.81 um) "
+        "with 2.4 fF of wiring on each of its pins. The driver is a schematic, and the latches and ubx_buf are "
+        "the netlists named above.",
+        "",
+        "The state bench holds each of the six states for 2 ns, with D at vdd - 0.4 V and vdd, and checks that "
+        "each state had its clock, D and stored value. In the delay bench D comes from a ubx_buf after a ubx_buf "
+        "shaper, the clock edges at the driver's input path take 30 ps, and Q is loaded by the D input of a "
+        "second ubx_lat_st on the opposite clock. Delays run from the crossing of CK and CK_N, or D and D_N, to "
+        "the crossing of Q and Q_N.",
+        "",
+        "The divider is two latches, the second one's Q crossed to the first one's D. Its clock path takes a "
+        "differential sine of 200 mV single-ended amplitude about vdd - 0.2 V, and its output pair is loaded by "
+        "the clock input of a second divider, which is the same driver at half the current (22 um tail, "
+        "l = 8.9 um loads). The divider starts with both latches' Q high. A rate passes when both output pairs "
+        "cross once in every clock period and every output keeps "
+        f"{FLOOR_MV:.0f} mV in each of the {MEASURED_CYCLES} output cycles after {SETTLE_PERIODS} clock "
+        "periods of settling.",
+    ]
+    where = f"commit `{revision}`" + (" with local changes to cells, benches or ubrix" if changed else "")
+    lines += ["", f"This table was made by `{command}` at {where}.", ""]
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) != 4:
+        raise UsageError(USAGE)
+    started = time.monotonic()
+    netlists = read_netlists(*argv[:3])
+    output = Path(argv[3])
+    revision, changed = buf_table.commit()
+
+    raw = simulate(netlists)
+    results = {corner.name: figures(corner, raw[corner.name], netlists) for corner in CORNERS}
+
+    command = "python -m ubrix.char.lat_table " + " ".join(shown(argument) for argument in argv)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(table(results, netlists, command, revision, changed))
+    for label, texts in rows(results):
+        print(f"{label}: " + " | ".join(texts))
+    print(f"wrote {output} in {time.monotonic() - started:.0f} s")
+
+
+if __name__ == "__main__":
+    from ubrix.cli import guarded
+
+    sys.exit(guarded("ubrix.char.lat_table", main))

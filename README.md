@@ -40,6 +40,7 @@ The first `make` installs the packages into `.venv` (about a minute) and lists t
 |---|---|---|---|
 | `ubx_bias` | VBN from IREF | layout, LEF, CDL, Verilog (black box), the `bias` bench | the routed test row |
 | `ubx_buf` | Y = A | layout, LEF, CDL, Verilog (function only), measured table `doc/tables/ubx_buf.md` | Liberty, arcs, the routed test row |
+| `ubx_lat_st` | Q = D while CK is high | layout, LEF, CDL, Verilog (function only), the `swing` and `headroom` benches, measured table `doc/tables/ubx_lat_st.md` | Liberty, arcs, the routed test row, a library cell for its clock driver |
 
 Every other cell, the prescaler, the test row, the Liberty and `specify` views, the other tables, the datasheets, eleven of the twelve specification rows and the planted faults are open. The row `bias_swing` passes, and so do two rows of our own: the same swing over 30 mismatch samples (`bias_swing_mismatch`) and the disturbance of `VBN` while a neighbour toggles at 10 GHz (`vbn_disturbance`). `signoff/pending` gives every open item with its reason.
 

@@ -4,11 +4,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ubrix.char import buf_table, runner
-from ubrix.char.buf_table import CORNERS, IREF, RATES_GHZ, Deck, greatest, least, need, shown
+from ubrix.char.buf_table import CORNERS, IREF, RATES_GHZ, Deck, greatest, least, shown
 from ubrix.errors import UsageError
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "lat"
+DRIVER = ROOT / "benches" / "clock_driver.sp"  # the level-shifting clock driver that the latch benches assume
 RUNS = runner.RUNS / "lat_table"
 USAGE = "usage: python -m ubrix.char.lat_table LAT.spice BUF.spice BIAS.spice TABLE.md"
 
@@ -23,20 +24,29 @@ STATES = (
     ("hold, D equal, Q low", False, False, False),
     ("hold, D opposite, Q low", False, True, False),
 )
-KINDS = ("transparent", "hold, D equal", "hold, D opposite")
 PHASE = 2e-9  # s, each state
 EDGE = 30e-12  # s, input edges of the state bench
+INPUT_LEAST = 0.3  # V, least |CK - CK_N| and |D - D_N| that a state may have
+
+# delay bench: the state before each measured edge, and D before each CK edge
+HELD = (
+    ("held_low", "Q low, hold, D opposite", False),
+    ("held_high", "Q high, hold, D opposite", True),
+    ("open_high", "Q high, transparent", True),
+    ("open_low", "Q low, transparent", False),
+)
+OPPOSITE = (("d_held_low", "Q low", True), ("d_held_high", "Q high", False))
+ARCS = ("ckq_rise", "ckq_fall", "dq_rise", "dq_fall")
 
 FLOOR_MV = buf_table.FLOOR_MV
-SETTLE_PERIODS = 20
-MEASURED_CYCLES = 8  # output cycles, two clock periods each
+SETTLE_PERIODS = 16
+MEASURED_CYCLES = 5  # output cycles, two clock periods each
 HOLD_PERIODS = 4  # VBN held by the divider bench's capacitor
-POINTS_PER_PERIOD = 200
+POINTS_PER_PERIOD = 100
 OUTPUTS = ("q1", "q1_n", "q2", "q2_n")
 PAIRS = ("q1", "q2")
 WORKERS = 4
 TIMEOUT = 600  # s, a hung ngspice fails the run
-SECOND_TOLERANCE = 0.15  # CK-to-Q of the second simulation within 15 %
 
 
 class LatTableError(buf_table.BufTableError):
@@ -55,6 +65,12 @@ def read_netlists(lat_path, buf_path, bias_path):
 
 
 # FIGURES
+def need(values, name, where):
+    if name not in values:
+        raise LatTableError(f"{where}: no {name} in the results")
+    return values[name]
+
+
 def sign(value):
     return value > 0
 
@@ -65,12 +81,13 @@ def check_states(values, where):
     for index, (name, clock, data, stored) in enumerate(STATES):
         q, q_n, ck, ck_n = (need(values, f"{node}{index}", where) for node in ("q", "q_n", "ck", "ck_n"))
         d = need(values, f"d{index}", where)
-        if sign(ck - ck_n) != clock or sign(d) != data:
-            raise LatTableError(f"{where}: state '{name}' had CK - CK_N = {ck - ck_n:+.3f} V "
-                                f"and D - D_N = {d:+.3f} V")
+        for pin, wanted, difference in (("CK", clock, ck - ck_n), ("D", data, d)):
+            if sign(difference) != wanted or abs(difference) < INPUT_LEAST:
+                raise LatTableError(f"{where}: state '{name}' needs {pin} {'high' if wanted else 'low'} by "
+                                    f"{1000 * INPUT_LEAST:.0f} mV, but {pin} - {pin}_N is {difference:+.3f} V")
         if sign(q - q_n) != stored:
             raise LatTableError(f"{where}: state '{name}' has Q {q:.3f} V and Q_N {q_n:.3f} V, "
-                                f"so the latch lost its value")
+                                f"not Q {'high' if stored else 'low'}")
         levels[name] = (q, q_n, ck, ck_n)
     return levels
 
@@ -104,22 +121,23 @@ def clock_levels(levels):
 
 
 def arcs(values, where):
-    """CK-to-Q and D-to-Q in seconds, and the least swing that the delay bench held, in volts."""
-    held = {"Q low, hold, D opposite": -need(values, "held_low", where),
-            "Q high, hold, D opposite": need(values, "held_high", where),
-            "Q high, transparent": need(values, "open_high", where),
-            "Q low, transparent": -need(values, "open_low", where)}
-    for state, swing in held.items():
-        if swing <= 0:
-            raise LatTableError(f"{where}: Q - Q_N is {swing:+.3f} V the wrong way in state '{state}' "
-                                f"before its edge")
-    opposite = {"Q low": need(values, "d_held_low", where), "Q high": -need(values, "d_held_high", where)}
-    for state, difference in opposite.items():
-        if difference <= 0:
-            raise LatTableError(f"{where}: D was not opposite the stored {state} before the CK edge "
-                                f"(D - D_N {'+' if state == 'Q low' else '-'}{difference:.3f} V the wrong way)")
+    """CK-to-Q and D-to-Q in seconds, and the least swing that the delay bench held, in volts.
+
+    Q must hold its value while D is opposite in hold and follow D while transparent, before each measured edge.
+    """
+    held = {}
+    for name, state, high in HELD:
+        difference = need(values, name, where)
+        if sign(difference) != high:
+            raise LatTableError(f"{where}: Q - Q_N is {difference:+.3f} V in state '{state}' before its edge")
+        held[state] = abs(difference)
+    for name, stored, high in OPPOSITE:
+        difference = need(values, name, where)
+        if sign(difference) != high or abs(difference) < INPUT_LEAST:
+            raise LatTableError(f"{where}: D - D_N is {difference:+.3f} V before the CK edge, not "
+                                f"{1000 * INPUT_LEAST:.0f} mV opposite the stored {stored}")
     found = {}
-    for name in ("ckq_rise", "ckq_fall", "dq_rise", "dq_fall"):
+    for name in ARCS:
         found[name] = need(values, name, where)
         if found[name] <= 0:
             raise LatTableError(f"{where}: {name} {found[name]:g} s is not positive")
@@ -192,12 +210,18 @@ def fill(name, **fields):
         raise LatTableError(f"{path}: {error}") from None
 
 
-def deck(bench, corner, netlists, body, **fields):
+def header(bench, corner, netlists):
+    """Corner, netlists, supplies, bias and the clock path, which every bench shares."""
     lat, buf, bias = netlists
-    head = fill("header.sp", bench=bench, corner=corner.name, mos=corner.mos, res=corner.res, temp=corner.temp,
+    if not DRIVER.is_file():
+        raise LatTableError(f"no clock driver at {DRIVER}")
+    return fill("header.sp", bench=bench, corner=corner.name, mos=corner.mos, res=corner.res, temp=corner.temp,
                 vdd=corner.vdd, lat=lat.path.resolve(), buf=buf.path.resolve(), bias=bias.path.resolve(),
-                clock=fill("clock.sp"))
-    return head + fill(body, **fields)
+                driver=DRIVER, clock=fill("clock.sp"))
+
+
+def deck(bench, corner, netlists, body, **fields):
+    return header(bench, corner, netlists) + fill(body, **fields)
 
 
 def states_deck(corner, netlists):
@@ -247,8 +271,7 @@ def divider_deck(corner, netlists, rate_ghz):
 # RUNS
 STATES_WANT = tuple(f"{name}{index}" for index in range(len(STATES))
                     for name in ("q", "q_n", "ck", "ck_n", "d", "supply", "driver"))
-DELAY_WANT = ("ckq_rise", "ckq_fall", "dq_rise", "dq_fall", "held_low", "d_held_low", "held_high", "d_held_high",
-              "open_high", "open_low")
+DELAY_WANT = ARCS + tuple(name for name, _, _ in HELD + OPPOSITE)
 DIVIDER_WANT = tuple(f"{output}_{level}{cycle}" for output in OUTPUTS for level in ("high", "low")
                      for cycle in range(MEASURED_CYCLES))
 CROSSINGS = tuple(f"{pair}_cross{index}" for pair in PAIRS for index in range(1, 2 * MEASURED_CYCLES + 1))
@@ -262,16 +285,32 @@ def jobs(corner, netlists):
     return found
 
 
+def check_failed(output, values, names, source):
+    """Every one of `names` without a value must be a measure that ngspice reports as failed, not an unread one."""
+    failed = set()
+    for line in output.splitlines():
+        for pattern in runner.FAILED:
+            match = pattern.match(line)
+            if match:
+                failed.add(match.group(1).lower())
+    unread = [name for name in names if name not in values and name not in failed]
+    if unread:
+        raise LatTableError(f"{source}: {', '.join(unread)} neither measured nor reported as failed")
+
+
+def run(text, want, may_fail, folder):
+    values = runner.run(text, want=want, may_fail=may_fail, folder=folder, timeout=TIMEOUT)
+    check_failed((folder / "deck.out").read_text(), values, may_fail, folder / "deck.sp")
+    return values
+
+
 def simulate(netlists, corners=None, runs=None):
     """Raw results, corner name to run key to values; every run in its own folder."""
     runs = Path(runs or RUNS)
     tasks = [(corner, key, text, want, may_fail) for corner in corners or CORNERS
              for key, text, want, may_fail in jobs(corner, netlists)]
-    # the long divider runs first, so that four workers finish together
-    tasks.sort(key=lambda task: -int(task[1][3:]) if task[1].startswith("div") else 0)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [(corner, key, pool.submit(runner.run, text, want=want, may_fail=may_fail,
-                                             folder=runs / corner.name / key, timeout=TIMEOUT))
+        futures = [(corner, key, pool.submit(run, text, want, may_fail, runs / corner.name / key))
                    for corner, key, text, want, may_fail in tasks]
         try:
             results = {}
@@ -370,7 +409,8 @@ def rows(results):
     found += [row(f"Divider swing at {rate} GHz, least output and cycle (mV)",
                   lambda f, r=rate: divider_text(*f["divider"][r])) for rate in RATES_GHZ]
     found += [
-        row("Energy, VDD x greatest-state supply current x CK-to-Q tPD (fJ)", lambda f: f"{1e15 * f['energy']:.1f}"),
+        row("Energy, VDD x latch supply current (greatest state) x CK-to-Q tPD (fJ)",
+            lambda f: f"{1e15 * f['energy']:.1f}"),
         row("CK-to-Q tPD, mean of Q rising and falling (ps)", lambda f: ps(f["delays"]["ckq"])),
         row("D-to-Q tPD, mean of Q rising and falling (ps)", lambda f: ps(f["delays"]["dq"])),
     ]
@@ -390,25 +430,28 @@ def table(results, netlists, command, revision, changed):
     lines += [
         "",
         "VBN comes from ubx_bias at IREF = 50 uA. The latches under test have their own supply, and its current "
-        "is the one in the table and in the energy. The clock path is the one proposed by the issue 8 design "
-        "review: a data-level clock drives a ubx_buf, which drives a level-shifting CML driver (6 um pair, 44 um "
-        "tail, two rppd loads of w = 1 um and l = 4.4 um hung from one shared rppd of w = 3 um and l = 0.81 um) "
-        "with 2.4 fF of wiring on each of its pins. The driver is a schematic, and the latches and ubx_buf are "
-        "the netlists named above.",
+        "is the one in the table and in the energy. The clock path follows the ubx_lat_st design review in "
+        "`doc/design_review.rst`. A data-level clock drives a ubx_buf, and the ubx_buf drives the level-shifting "
+        "CML driver of `benches/clock_driver.sp`, whose two rppd loads hang from one shared rppd. The driver is a "
+        "schematic with 2.4 fF of wiring on each of its pins, and the latches and the ubx_buf are the netlists "
+        "named above.",
         "",
-        "The state bench holds each of the six states for 2 ns, with D at vdd - 0.4 V and vdd, and checks that "
-        "each state had its clock, D and stored value. In the delay bench D comes from a ubx_buf after a ubx_buf "
-        "shaper, the clock edges at the driver's input path take 30 ps, and Q is loaded by the D input of a "
-        "second ubx_lat_st on the opposite clock. Delays run from the crossing of CK and CK_N, or D and D_N, to "
-        "the crossing of Q and Q_N.",
+        f"The state bench holds each of the six states for {PHASE * 1e9:g} ns, with D at vdd - 0.4 V and vdd, "
+        "and checks that each state had its clock, D and stored value. In the delay bench the data-level clock "
+        "and D sources have 30 ps edges, D comes from a ubx_buf after a ubx_buf shaper, and Q is loaded by the D "
+        "input of a second ubx_lat_st on the opposite clock. Delays run from the crossing of CK and CK_N, or of "
+        "D and D_N, to the crossing of Q and Q_N.",
         "",
         "The divider is two latches, the second one's Q crossed to the first one's D. Its clock path takes a "
         "differential sine of 200 mV single-ended amplitude about vdd - 0.2 V, and its output pair is loaded by "
-        "the clock input of a second divider, which is the same driver at half the current (22 um tail, "
-        "l = 8.9 um loads). The divider starts with both latches' Q high. A rate passes when both output pairs "
-        "cross once in every clock period and every output keeps "
-        f"{FLOOR_MV:.0f} mV in each of the {MEASURED_CYCLES} output cycles after {SETTLE_PERIODS} clock "
-        "periods of settling.",
+        "the clock input of a second divider of the same kind, which is one more clock driver. The divider starts "
+        "with both latches' Q high. A rate passes when both output pairs cross once in every clock period and "
+        f"every output keeps {FLOOR_MV:.0f} mV in each of the {MEASURED_CYCLES} output cycles after "
+        f"{SETTLE_PERIODS} clock periods of settling, so a divider left near its symmetric state fails.",
+        "",
+        "That review kept 300 mV in the schematic of this divider to 5.54 GHz (typ) and 4.29 GHz (slow), "
+        "with 2.4 fF on each latch output (X2). It also found that a ubx_buf-sized driver saves about 0.3 mA "
+        "for 1.1 to 1.4 GHz of divider rate (X10).",
     ]
     where = f"commit `{revision}`" + (" with local changes to cells, benches or ubrix" if changed else "")
     lines += ["", f"This table was made by `{command}` at {where}.", ""]

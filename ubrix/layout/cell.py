@@ -224,6 +224,9 @@ class CellLayout:
             stacked = [tracks[k] for k in order]
             jumps = [(net, x) for net, x, side in straps if self._passes(stacked, side, x, net)]
             clashes = sum(1 for net, x in jumps for other, tie_x in ties if other != net and abs(x - tie_x) < clear)
+            # jumpers of two nets this close would run side by side through the channel on one Metal2 line
+            clashes += sum(1 for index, (net, x) in enumerate(jumps) for other, other_x in jumps[index + 1:]
+                           if other != net and abs(x - other_x) < clear)
             score = (clashes, len(jumps), order)
             if best is None or score < best[0]:
                 best = (score, stacked)

@@ -18,7 +18,12 @@ class Finisher:
 
     def via1(self, x, y, net):
         half = self.grid.via1 // 2
-        self.shapes.append(Rect("Via1", x - half, y - half, x + half, y + half, net))
+        via = Rect("Via1", x - half, y - half, x + half, y + half, net)
+        # a second via of the same net closer than the via space would merge into one odd shape, so the first serves
+        for other in self.shapes:
+            if other.layer == "Via1" and other.net == net and other.gap(via) < self.grid.via1_space:
+                return
+        self.shapes.append(via)
 
     def via2(self, x, y, net):
         half = self.grid.via2 // 2

@@ -1,3 +1,6 @@
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from ubrix.tech.rules import Rules, load_rules
@@ -18,3 +21,18 @@ def kit(rules):
 def changed(rules, values):
     """The kit's rules with some values replaced, as a drawer would read them."""
     return Rules(dict(rules.values, **values), f"kit table with {values}")
+
+
+def spec_row(name):
+    """A specification row of the library, from the locked limits or the project's own configuration."""
+    root = Path(__file__).resolve().parents[1]
+    for path in ("signoff/ubrix.limits.toml", "signoff/ubrix.toml"):
+        for entry in tomllib.loads((root / path).read_text()).get("spec", []):
+            if entry["name"] == name:
+                return entry
+    raise KeyError(name)
+
+
+def meets(name, value):
+    entry = spec_row(name)
+    return entry.get("min", value) <= value <= entry.get("max", value)

@@ -1,8 +1,9 @@
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
+
+from conftest import meets, spec_row as row
 
 from ubrix.char import runner
 
@@ -14,19 +15,6 @@ BIAS_FIGURES = ["vbn_v", "tail_high_ua", "tail_low_ua", "swing_y_mv", "swing_y_n
                 "swing_error_pct", "swing_error_signed_pct"]
 VBN_FIGURES = ["vbn_v", "vbn_pp_mv", "vbn_shift_mv", "low_pp_mv", "low_shift_mv", "disturb_mv"]
 IDEAL_DEFAULTS = {"ry": 1000, "ryn": 1000, "itail": 400e-6, "gm": 0, "vbn0": 0.48, "shift": 0, "amp": 0}
-
-
-def row(name):
-    for path in ("signoff/ubrix.limits.toml", "signoff/ubrix.toml"):
-        for entry in tomllib.loads((ROOT / path).read_text()).get("spec", []):
-            if entry["name"] == name:
-                return entry
-    raise KeyError(name)
-
-
-def meets(name, value):
-    entry = row(name)
-    return entry.get("min", value) <= value <= entry.get("max", value)
 
 
 def bench_deck(bench, head, parameters, change=None):

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import meets, spec_row as row
+
 from benches import headroom
 from ubrix.char import fixture, runner
 from ubrix.cli import guarded
@@ -34,19 +36,6 @@ DATA = {"t1": 0.4, "h1e": 0.4, "h1o": -0.4, "t0": -0.4, "h0e": -0.4, "h0o": 0.4}
 
 def configuration():
     return tomllib.loads(CONFIG.read_text())
-
-
-def row(name):
-    for path in ("signoff/ubrix.limits.toml", "signoff/ubrix.toml"):
-        for entry in tomllib.loads((ROOT / path).read_text()).get("spec", []):
-            if entry["name"] == name:
-                return entry
-    raise KeyError(name)
-
-
-def meets(name, value):
-    entry = row(name)
-    return entry.get("min", value) <= value <= entry.get("max", value)
 
 
 def swing_deck(head, parameters=None, text=None, root=ROOT, change=None):

@@ -1,7 +1,7 @@
 * CLOCK PATH OF THE DIVIDE BENCHES
 * A data-level clock goes through a ubx_buf into the level-shifting driver of benches/clock_driver.sp, whose
 * outputs drive the clock pins. No cell holds the driver yet, so it is simulated from its schematic with
-* 2.4 fF of wiring on each pin, as in the ubx_lat_st design review (X2, X8 in doc/design_review.rst). The
+* 2.4 fF of wiring on each pin, as in the review of ubx_lat_st (Design review, section Review of ubx_lat_st). The
 * driver has its own supply pin, so that its current is measured apart from the latches'.
 .subckt ckgen a a_n ck ck_n vbn vdd vdrv
 xbuf a a_n b b_n vbn vdd 0 ubx_buf

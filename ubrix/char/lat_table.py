@@ -430,8 +430,8 @@ def table(results, netlists, command, revision, changed):
     lines += [
         "",
         "VBN comes from ubx_bias at IREF = 50 uA. The latches under test have their own supply, and its current "
-        "is the one in the table and in the energy. The clock path follows the ubx_lat_st design review in "
-        "`doc/design_review.rst`. A data-level clock drives a ubx_buf, and the ubx_buf drives the level-shifting "
+        "is the one in the table and in the energy. The clock path follows the review of ubx_lat_st (Design review, "
+        "section Review of ubx_lat_st). A data-level clock drives a ubx_buf, and the ubx_buf drives the level-shifting "
         "CML driver of `benches/clock_driver.sp`, whose two rppd loads hang from one shared rppd. The driver is a "
         "schematic with 2.4 fF of wiring on each of its pins, and the latches and the ubx_buf are the netlists "
         "named above.",
@@ -450,8 +450,8 @@ def table(results, netlists, command, revision, changed):
         f"{SETTLE_PERIODS} clock periods of settling, so a divider left near its symmetric state fails.",
         "",
         "That review kept 300 mV in the schematic of this divider to 5.54 GHz (typ) and 4.29 GHz (slow), "
-        "with 2.4 fF on each latch output (X2). It also found that a ubx_buf-sized driver saves about 0.3 mA "
-        "for 1.1 to 1.4 GHz of divider rate (X10).",
+        "with 2.4 fF on each latch output. It also found that a ubx_buf-sized driver saves about 0.3 mA "
+        "for 1.1 to 1.4 GHz of divider rate.",
     ]
     where = f"commit `{revision}`" + (" with local changes to cells, benches or ubrix" if changed else "")
     lines += ["", f"This table was made by `{command}` at {where}.", ""]

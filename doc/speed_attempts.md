@@ -4,8 +4,8 @@ The rows `div2_fmax_typ` (10 GHz) and `div2_fmax_slow` (6 GHz) are the library's
 
 | Attempt | Latch | Netlist | Run | Typical | Slow |
 |---|---|---|---|---|---|
-| Review probe (X2) | 9 um pairs in 1 um fingers, 12 um clock pair, 28 um tail, l = 2.09 um loads, 0.58 V clock from the driver | schematic, 2.4 fF on each latch output | the design review of `ubx_lat_st` | 5.54 GHz (crossing) | 4.29 GHz (crossing) |
+| Review probe | 9 um pairs in 1 um fingers, 12 um clock pair, 28 um tail, l = 2.09 um loads, 0.58 V clock from the driver | schematic, 2.4 fF on each latch output | the design review of `ubx_lat_st` | 5.54 GHz (crossing) | 4.29 GHz (crossing) |
 | 1 | the same sizing, outputs on two tracks with Metal2 jumpers, 19.68 um slice | extracted, 9.3 fF of wiring on Q | `python -m ubrix.char.lat_table` on the tree of commit 28354e4, before the table code was committed | 4 GHz grid, 4.40 GHz crossing | 2 GHz grid, 3.39 GHz crossing |
 | 2 | 10 um pairs in 2 um fingers, 12.96 um slice | extracted, 7.3 fF of wiring on Q | `python -m ubrix.char.lat_table` at commit d764275, `doc/tables/ubx_lat_st.md` | 4 GHz grid, 4.59 GHz crossing | 2 GHz grid, 3.67 GHz crossing |
 
-Attempt 2 is the library's latch. Both rows stay short by far. The review found no schematic point within 1.2 mA a divider that keeps 300 mV at 10 GHz (typ) or 6 GHz (slow), and the output wiring costs about a gigahertz more after extraction. The next attempts named by the architecture and the review are one output track with a Metal2 bridge (review row X6), the study's choice of tail current on the extracted latch, and a `ubx_div2` of its own. After three recorded attempts on `ubx_div2` itself, a row that still misses carries `out_of_reach` with these records.
+Attempt 2 is the library's latch. Both rows stay short by far. The review found no schematic point within 1.2 mA a divider that keeps 300 mV at 10 GHz (typ) or 6 GHz (slow), and the output wiring costs about a gigahertz more after extraction. The next attempts named by the architecture and the review are one output track with a Metal2 bridge (Design review, section Review of ubx_lat_st), the study's choice of tail current on the extracted latch, and a `ubx_div2` of its own. After three recorded attempts on `ubx_div2` itself, a row that still misses carries `out_of_reach` with these records.

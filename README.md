@@ -20,7 +20,8 @@ The machine must provide:
 The project does not contain `signoff`. It is a tool that this project needs, and every check of DRC, LVS, extraction, abutment, LEF and logic is its own. The two commands below do the rest of the set-up on a fresh clone:
 
 ```
-make          # creates .venv with the pinned packages of pyproject.toml, then builds every cell's layout, LEF and CDL under build/
+make          # creates .venv with the pinned packages of pyproject.toml, builds every cell's layout, LEF and CDL,
+              # extracts the cells with signoff and writes their measured tables, all under build/
 make test     # unit tests, then signoff run signoff/ubrix.toml on what make built, then the open items
 ```
 
@@ -42,13 +43,13 @@ The first `make` installs the packages into `.venv` (about a minute) and lists t
 | `ubx_buf` | Y = A | layout, LEF, CDL, Verilog (function only), measured table `doc/tables/ubx_buf.md` | Liberty, arcs, the routed test row |
 | `ubx_lat_st` | Q = D while CK is high | layout, LEF, CDL, Verilog (function only), the `swing` and `headroom` benches, measured table `doc/tables/ubx_lat_st.md` | Liberty, arcs, the routed test row, a library cell for its clock driver |
 
-Every other cell, the prescaler, the test row, the Liberty and `specify` views, the other tables, the datasheets, eleven of the twelve specification rows and the planted faults are open. The row `bias_swing` passes, and so do two rows of our own: the same swing over 30 mismatch samples (`bias_swing_mismatch`) and the disturbance of `VBN` while a neighbour toggles at 10 GHz (`vbn_disturbance`). `signoff/pending` gives every open item with its reason.
+Every other cell, the prescaler, the test row, the Liberty and `specify` views, the other tables, the datasheets, ten of the twelve specification rows and the planted faults of the cells not yet drawn are open. The rows `bias_swing` and `swing_floor` (for `ubx_lat_st`, the only latch so far) pass, and so do two rows of our own: the swing over 30 mismatch samples (`bias_swing_mismatch`) and the disturbance of `VBN` while a neighbour toggles at 10 GHz (`vbn_disturbance`). The two planted faults of `ubx_lat_st` are caught. The divider's rate falls far short of its rows; `doc/speed_attempts.md` records each attempt. `signoff/pending` gives every open item with its reason.
 
 ## Other targets
 
 | Target | Does |
 |---|---|
-| `make views` | copies the rebuilt LEF and CDL over the committed ones in `lef/` and `cdl/` (`signoff` compares the two on every run) |
+| `make views` | copies the rebuilt LEF, CDL and measured tables over the committed ones in `lef/`, `cdl/` and `doc/tables/` (`signoff` compares the LEF and CDL on every run) |
 | `make review` | runs the schematic decks of the design reviews in `benches/review/` through our ngspice runner and prints their figures, which `doc/design_review.rst` quotes; a failed measure stops it |
 | `make bias` | simulates the extracted `ubx_bias` with 50 uA at both corners and writes the ideal `VBN`, linear in `vdd`, that every other cell's checks use into `signoff/ubrix.toml` |
 | `make clean` | removes `build/` |

@@ -136,7 +136,7 @@ class CellLayout:
                 row.straps[index] = direction
             if "down" in (row.straps[i] for i, n in enumerate(row.diffusions) if n == "VSS") and level:
                 raise LayoutError(f"VSS diffusion in row {level}, which does not touch the VSS rail")
-            if level != len(self.rows) - 1 and "VDD" in row.diffusions:
+            if level != len(self.rows) - 1 and "VDD" in row.diffusions and not self._inner_vdd(level + 1):
                 raise LayoutError(f"VDD diffusion in row {level}, which does not touch the VDD rail")
             choose_contacts(row, self.grid)
         levels = {}
@@ -153,6 +153,32 @@ class CellLayout:
             if top.kind != "r" and top.straps[index] == "up" and net != "VDD":
                 raise LayoutError(f"{self.name}: {net} in the top row meets no row above it, "
                                   "and this drawer has no bus above the top row")
+
+    def _inner_vdd(self, channel):
+        """Whether VDD runs as a bus in `channel`: from VDD diffusions below up to the VDD ends of the resistor row
+        above, which take it on to the rail."""
+        if not 0 < channel == len(self.rows) - 1:
+            return False
+        lower, upper = self.rows[channel - 1], self.rows[channel]
+        return upper.kind == "r" and "VDD" in upper.diffusions and lower.kind != "r" and "VDD" in lower.diffusions
+
+    def _channel_straps(self, channel):
+        """(net, x, side) of every strap that meets a bus in `channel`."""
+        found = []
+        inner = self._inner_vdd(channel)
+        if channel > 0:
+            lower = self.rows[channel - 1]
+            for index, net in enumerate(lower.diffusions):
+                if lower.straps[index] == "up" and (net not in RAILS or (inner and net == "VDD")):
+                    found.append((net, self._x(lower, index), "up"))
+        if channel < len(self.rows):
+            upper = self.rows[channel]
+            for index, net in enumerate(upper.diffusions):
+                if upper.straps[index] == "down" and net not in RAILS:
+                    found.append((net, self._x(upper, index), "down"))
+                elif inner and net == "VDD":
+                    found.append((net, self._x(upper, index), "down"))
+        return found
 
     def _resistor_straps(self, level, row):
         if level != len(self.rows) - 1:
@@ -190,17 +216,11 @@ class CellLayout:
     def channel_nets(self, channel):
         """Nets that meet on Metal1 between row channel-1 and row channel, with their strap x."""
         nets = {}
+        for net, x, _ in self._channel_straps(channel):
+            nets.setdefault(net, []).append(x)
         if channel > 0:
             lower = self.rows[channel - 1]
-            for index, net in enumerate(lower.diffusions):
-                if lower.straps[index] == "up" and net not in RAILS:
-                    nets.setdefault(net, []).append(self._x(lower, index))
             ties = [(net, gate_pad(lower, self.grid, net)[0]) for net in self._tied(lower)]
-        if channel < len(self.rows):
-            upper = self.rows[channel]
-            for index, net in enumerate(upper.diffusions):
-                if upper.straps[index] == "down" and net not in RAILS:
-                    nets.setdefault(net, []).append(self._x(upper, index))
         # a tie lands on its net's bus, which must already meet a strap there
         for net, x in (ties if channel > 0 else []):
             if net in nets:
@@ -211,12 +231,8 @@ class CellLayout:
         """Stack the tracks of a channel so that the fewest straps need a jumper, and none meets a tie."""
         if len(tracks) < 2:
             return tracks
-        straps = []
-        lower, upper = self.rows[channel - 1], self.rows[channel]
-        for row, side in ((lower, "up"), (upper, "down")):
-            for index, net in enumerate(row.diffusions):
-                if row.straps[index] == side and net not in RAILS:
-                    straps.append((net, self._x(row, index), side))
+        straps = self._channel_straps(channel)
+        lower = self.rows[channel - 1]
         ties = [(net, gate_pad(lower, self.grid, net)[0]) for net in self._tied(lower)]
         clear = self.grid.m2_line + self.grid.m2_space
         best = None
@@ -362,10 +378,18 @@ class CellLayout:
                 elif row.straps[index] == "down":
                     target = 0 if net == "VSS" else self._bus_y(level, net)[1]
                     self._strap(x, target, low, net)
-                elif net != "VDD" and self._crosses(level + 1, "up", x, net):
+                elif row.kind == "r" and net == "VDD":
+                    self._strap(x, high, self.height, net)
+                    # a VDD end also meets the VDD bus below, which brings the inner VDD diffusions to the rail
+                    if self._inner_vdd(level) and self._crosses(level, "down", x, net):
+                        jumpers.append((x, self._landing(row, x, low, "down", net), self._bus_y(level, net), net))
+                    elif self._inner_vdd(level):
+                        self._strap(x, self._bus_y(level, net)[1], low, net)
+                elif (net != "VDD" or self._inner_vdd(level + 1)) and self._crosses(level + 1, "up", x, net):
                     jumpers.append((x, self._landing(row, x, high, "up", net), self._bus_y(level + 1, net), net))
                 else:
-                    target = self.height if net == "VDD" else self._bus_y(level + 1, net)[0]
+                    inner = net == "VDD" and self._inner_vdd(level + 1)
+                    target = self.height if net == "VDD" and not inner else self._bus_y(level + 1, net)[0]
                     self._strap(x, high, target, net)
         for buses in self.channels:
             for y0, y1, track in buses:

@@ -209,6 +209,8 @@ class CellLayout:
         for row in self.rows:
             if row.kind == "r":
                 row.x0 = ((self.width - row.span(self.resistor_grid)) // 2) // 5 * 5
+                self.resistor_range = (resistor_margin // 5 * 5,
+                                       (self.width - row.span(self.resistor_grid) - resistor_margin) // 5 * 5)
             else:
                 row.x0 = ((self.width - row.extent(self.grid)) // 2) // 5 * 5 + row.lead
 
@@ -229,8 +231,14 @@ class CellLayout:
 
     def order_tracks(self, channel, tracks):
         """Stack the tracks of a channel so that the fewest straps need a jumper, and none meets a tie."""
+        score, stacked = self._best_order(channel, tracks)
+        if score[0]:
+            raise LayoutError(f"{self.name}: in channel {channel} a jumper meets a gate tie in every order of its tracks")
+        return stacked
+
+    def _best_order(self, channel, tracks):
         if len(tracks) < 2:
-            return tracks
+            return (0, 0, ()), tracks
         straps = self._channel_straps(channel)
         lower = self.rows[channel - 1]
         ties = [(net, gate_pad(lower, self.grid, net)[0]) for net in self._tied(lower)]
@@ -246,9 +254,25 @@ class CellLayout:
             score = (clashes, len(jumps), order)
             if best is None or score < best[0]:
                 best = (score, stacked)
-        if best[0][0]:
-            raise LayoutError(f"{self.name}: in channel {channel} a jumper meets a gate tie in every order of its tracks")
-        return best[1]
+        return best
+
+    def shift_resistors(self, channel):
+        """Slide the resistor row along its band to the place where the channel below it needs the fewest
+        jumpers and none of them meets a tie or another net's jumper; the centre is kept where it serves."""
+        row = self.rows[channel]
+        low, high = self.resistor_range
+        centre = row.x0
+        best = None
+        for x0 in [centre] + sorted(range(low, high + 1, 10), key=lambda x: abs(x - centre)):
+            row.x0 = x0
+            tracks = self.bus_tracks(self.channel_nets(channel), set(self._tied(self.rows[channel - 1])))
+            score = self._best_order(channel, tracks)[0]
+            key = (score[0], score[1], len(tracks), abs(x0 - centre))
+            if best is None or key < best[0]:
+                best = (key, x0)
+            if key[:3] == (0, 0, 1):
+                break
+        row.x0 = best[1]
 
     def _passes(self, tracks, side, x, net):
         """Whether a strap from `side` to its net's track passes a nearer track's bus of another net."""
@@ -308,6 +332,8 @@ class CellLayout:
         self.channels.append([])
         for level in range(1, len(self.rows)):
             lower, upper = self.rows[level - 1], self.rows[level]
+            if upper.kind == "r" and self.channel_nets(level) and not lift:
+                self.shift_resistors(level)
             tracks = self.order_tracks(level, self.bus_tracks(self.channel_nets(level), set(self._tied(lower))))
             strap_top = strap_ends(lower, grid)[1]
             bus_bottom = strap_top + grid.m1_space

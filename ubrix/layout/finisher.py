@@ -7,6 +7,12 @@ from ubrix.layout.rows import LayoutError, Rect, nm
 class Finisher:
     """Slice frame and pins around a cell's devices: rails, taps, wells, pSD, bias tracks, Metal2 pins."""
 
+    # Jogs of a pin pair run level with their vias first; where pads between them block that, one or both
+    # jogs are lifted or lowered by a track or two on a Metal2 riser.
+    RISES = [(0, 0)] + [(a, b) for step in (420, 840) for a, b in
+                        ((step, step), (-step, -step), (step, 0), (0, step), (-step, 0), (0, -step),
+                         (step, -step), (-step, step))]
+
     def __init__(self, name, width, grid, shapes):
         template.check_width(width / 1000)
         self.name = name
@@ -79,9 +85,11 @@ class Finisher:
         self.shapes.append(Rect("prBoundary", 0, 0, width, height))
 
     # SIGNAL PINS ON METAL2
-    def _pin_shapes(self, net, connection, track_x):
+    def _pin_shapes(self, net, connection, track_x, rise=0):
+        """Via, jog and pin of one port; with `rise`, a Metal2 riser lifts the jog off the via's row by that much."""
         grid = self.grid
-        kind, start, end, y = connection
+        kind, start, end, via_y = connection
+        y = via_y + rise
         margin = grid.via1 // 2 + grid.via1_end
         if kind == "bus" and end - start < 2 * margin:
             raise LayoutError(f"{self.name}: the {net} bus is {end - start} nm long, "
@@ -96,7 +104,10 @@ class Finisher:
             jog = Rect("Metal2", min(via_x - reach, track_x - pin_half), y - half, via_x + reach, y + half, net)
         length = nm(template.PIN_HALF_LENGTH)
         pin = Rect("Metal2", track_x - pin_half, y - length, track_x + pin_half, y + length, net)
-        return via_x, y, [jog, pin]
+        if not rise:
+            return via_x, via_y, [jog, pin]
+        riser = Rect("Metal2", via_x - half, min(via_y, y) - reach, via_x + half, max(via_y, y) + reach, net)
+        return via_x, via_y, [jog, pin, riser]
 
     def _fits(self, shapes, placed):
         edge = self.grid.m2_space // 2
@@ -104,9 +115,16 @@ class Finisher:
             if shape.x0 < edge or shape.x1 > self.width - edge:
                 return False
             for other in placed:
-                if other.net != shape.net and other.gap(shape) < self.grid.m2_space:
+                gap = other.gap(shape)
+                if other.net != shape.net and gap < self.grid.m2_space:
+                    return False
+                # shapes of one net either meet or keep the space, or they leave a notch
+                if other.net == shape.net and 0 <= gap < self.grid.m2_space:
                     return False
         return True
+
+    def _fits_itself(self, shapes):
+        return all(self._fits([shape], shapes[:index]) for index, shape in enumerate(shapes))
 
     def signal_pins(self, connections):
         """Pins for each true and complement pair on adjacent tracks, with the shortest Metal2 jogs.
@@ -123,33 +141,58 @@ class Finisher:
         if orphans:
             raise LayoutError(f"port {orphans[0]} has no true side")
         sites = self.width // nm(template.SITE)
-        placed = [s for s in self.shapes if s.layer == "Metal2"]
         # a port may be reached at a gate pad or along a bus; each is tried
         options = {port: [value] if isinstance(value[0], str) else list(value) for port, value in connections.items()}
-        for pair in pairs:
-            best = None
-            orders = (pair, pair[::-1]) if len(pair) == 2 else (pair,)
-            for track in range(sites - len(pair) + 1):
-                for order in orders:
-                    for chosen in itertools.product(*(options[net] for net in order)):
-                        trial, vias, cost = [], [], 0
-                        for offset, (net, connection) in enumerate(zip(order, chosen)):
-                            x = nm(template.pin_track_x(track + offset))
-                            via_x, via_y, shapes = self._pin_shapes(net, connection, x)
-                            cost += abs(via_x - x)
-                            trial.extend(shapes)
-                            vias.append((via_x, via_y, net))
-                        fits = self._fits(trial, placed) and self._fits(trial[2:], trial[:2])
-                        if fits and (best is None or cost < best[0]):
-                            best = (cost, trial, vias)
-            if best is None and len(pair) == 1:
+        placed = [s for s in self.shapes if s.layer == "Metal2"]
+
+        # Pins are placed one group at a time, in port order first; a group that finds no track makes the
+        # drawer try the other orders of the groups, since an early pin can block a later one.
+        failure = None
+        for sequence in itertools.permutations(pairs):
+            chosen, failure = self._place_pins(sequence, options, placed, sites)
+            if failure is None:
+                break
+        if failure is not None:
+            pair = failure
+            if len(pair) == 1:
                 raise LayoutError(f"{self.name}: no Metal2 track for {pair[0]}")
-            if best is None:
-                raise LayoutError(f"{self.name}: no pair of adjacent Metal2 tracks for {pair[0]} and {pair[1]}")
-            _, trial, vias = best
+            raise LayoutError(f"{self.name}: no pair of adjacent Metal2 tracks for {pair[0]} and {pair[1]}")
+        for trial, vias in chosen:
             for via_x, via_y, net in vias:
                 self.via1(via_x, via_y, net)
             self.shapes.extend(trial)
-            placed.extend(trial)
             for shape in trial:
                 self.pins.setdefault(shape.net, []).append(shape)
+
+    def _place_pins(self, sequence, options, placed, sites):
+        """Each group's cheapest fitting tracks, in the given order; the first group that fits nowhere is returned."""
+        placed = list(placed)
+        chosen = []
+        for pair in sequence:
+            best = None
+            orders = (pair, pair[::-1]) if len(pair) == 2 else (pair,)
+            for rises in self.RISES:
+                for track in range(sites - len(pair) + 1):
+                    for order in orders:
+                        for picked in itertools.product(*(options[net] for net in order)):
+                            groups, vias, cost = [], [], 0
+                            for offset, (net, connection) in enumerate(zip(order, picked)):
+                                x = nm(template.pin_track_x(track + offset))
+                                rise = rises[offset] if len(pair) == 2 else rises[0]
+                                via_x, via_y, shapes = self._pin_shapes(net, connection, x, rise)
+                                cost += abs(via_x - x) + abs(rise)
+                                groups.append(shapes)
+                                vias.append((via_x, via_y, net))
+                            trial = [shape for group in groups for shape in group]
+                            fits = (self._fits(trial, placed) and self._fits_itself(trial)
+                                    and (len(groups) == 1 or self._fits(groups[1], groups[0])))
+                            if fits and (best is None or cost < best[0]):
+                                best = (cost, trial, vias)
+                if best is not None:
+                    break
+            if best is None:
+                return chosen, pair
+            _, trial, vias = best
+            placed.extend(trial)
+            chosen.append((trial, vias))
+        return chosen, None

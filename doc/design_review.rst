@@ -357,3 +357,83 @@ Before ``ubx_lat_st`` was sized and drawn, one reviewer with no part in it read 
      - A divider started from its symmetric operating point shows 61 mV at 4 GHz (slow) after 12 cycles, a false low rate.
      - Divider benches start from a set state and check that the two latches differ before measuring.
      - ``doc/tables/ubx_lat_st.md`` and ``tests/test_lat_table.py``.
+
+Review of ``ubx_lat_lv``
+------------------------
+
+Before ``ubx_lat_lv`` was designed, one reviewer with no part in it read the latch's plan, the library as built and the drawer, and ran short schematic ngspice runs of the latch at both corners. Nothing was drawn or extracted for the review. Thirteen faults were found, Y1 to Y13. None of the fixes is built yet: the latch itself is pending, and each row names what will carry it. The drawer grew the inner VDD diffusions that this latch needs (a VDD bus under the resistor row, which the loads' VDD ends take to the rail), pins that lift a jog on a Metal2 riser where a pad lies between a pair, and a resistor row that slides along its band to avoid clashes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Y1
+     - high
+     - The clock high "at the lowest high that a library output can have" has no fixed point once ``ubx_lat_lv`` counts: each step lowers its own output's high, and the room for levels falls from 282 to 118 mV.
+     - CK and CK_N are declared at ``ubx_buf``'s and ``ubx_lat_st``'s output levels, vdd - 0.365 to vdd - 0.035; an output of ``ubx_lat_lv`` never clocks another one directly.
+     - Not built; ``review:lat_lv_clock_high``.
+   * - Y2
+     - high
+     - N = 2 with a 16 um hold pair loses its state at the slow corner with the clock high 35 mV under VDD, although its loop gain at balance is 2.31.
+     - 32 um hold devices at N = 2; retention is judged by the worst-state bench at both corners with the tail 15 % low.
+     - Not built; the N = 2 case of ``ubx_lat_lv``.
+   * - Y3
+     - medium
+     - N = 2 cannot declare legal levels: its high sits 162 to 170 mV under VDD and its highest low 375 to 377 mV under, only 145 mV apart.
+     - Its levels stay with its test case and its pending reason, not in the library configuration.
+     - Not built.
+   * - Y4
+     - high
+     - With the clock high at VDD the transparent low at the slow corner is 418 mV under VDD, lower than with the clock high 35 mV under, so a bench at the lowest clock high alone overstates the room for levels (330 against 243 mV in one sizing).
+     - The swing bench runs the clock high both at the lowest declared high and at VDD.
+     - Not built; the ``swing`` bench's part for ``ubx_lat_lv``.
+   * - Y5
+     - high
+     - A hold shunt N times a hold device is 256 um at N = 16 and loads CK with 187 fF against 52 fF on CK_N, and the room for levels falls to 288 mV.
+     - N applies to the sampling shunt; the hold shunt equals it (64 um), which gives 56 and 52 fF and 313 mV of room. The architecture's sentence on the shunts is not ours to edit; this row records the change.
+     - Not built.
+   * - Y6
+     - medium
+     - The clock pins load 52 to 56 fF, and a ``ubx_buf`` brings only 273 mV of clock at 4 GHz.
+     - A stronger clock buffer (four ``ubx_buf`` in parallel, about 1.2 mA), counted in the energy comparison.
+     - Not built.
+   * - Y7
+     - high
+     - At R*(IB/2) = 400 mV, N = 16 gives 356 mV (typ) and 372 mV (slow) and only 295 mV of room for levels; much more drop leaves the slow-corner devices out of saturation.
+     - l = 5.15 um loads, about 426 mV (typ) and 435 mV (slow): 378 and 391 mV of swing and 313 mV of room; the headroom study reports this latch too.
+     - Not built.
+   * - Y8
+     - medium
+     - The level-shifting clock driver of ``ubx_lat_st`` makes this latch worse (291 mV of room).
+     - A data-level clock with no shift.
+     - Not built.
+   * - Y9
+     - medium
+     - The two-parameter refit of R*(IB/2)*N/(1+N) is ill-conditioned, and N = 1 and N = 2 lose their state at the declared clock levels.
+     - N_eff = L/H - 1 from the low and high drops of the same hold-opposite run; a lost point is printed and left out, and a lost library N fails the sweep.
+     - Not built; ``swing_neff_lv``.
+   * - Y10
+     - medium
+     - With single-finger sampling devices and even-finger hold devices the six pair devices chain into one strip in no order, and two pair rows are refused.
+     - The drawer learns two diffusion groups in one row, or the sizing takes odd finger counts. A trial at N = 2 with odd counts (6 um pairs in 2 um fingers, 12 um shunts) already builds clean in DRC and LVS.
+     - ``review:lat_lv_two_groups``; ``tests/test_growth.py`` for the inner VDD bus.
+   * - Y11
+     - low
+     - A planted shunt ratio of 4 is caught by only 13 mV, and passes with the clock high at VDD.
+     - The planted fault lowers the ratio to 3.
+     - Not built; ``library:fault:shunt_ratio_low``.
+   * - Y12
+     - low
+     - At the fast corner the highest low leaves only 21.8 mV of margin on the proposed vdd - 0.385 V.
+     - The levels are taken again when the fast corner is added.
+     - Not built.
+   * - Y13
+     - low
+     - The case of the clock high below VDD (Q3) lives in this document, not in "Design review of the architecture", and the architecture's study and the latch's plan give different N ranges (1 to 8 against 1 to 16).
+     - The refit runs N = 1, 2, 4, 8 and 16, and cites Q3 here.
+     - Not built.

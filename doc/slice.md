@@ -45,6 +45,10 @@ Loads are straight rppd resistors laid along x in the NWell band, in a resistor 
 
 A gate reaches a signal pin, the `VBN` track (a Metal2 stub from its contact), or a drain of its own row (a Metal2 tie from its contact up to that drain's bus, as in the bias diode). A gate whose diffusions all leave downwards, such as the MOS capacitor in `ubx_bias`, takes its contact past the end of its row. A gate on a rail, a gate net that crosses rows, and a MOS diffusion on a bias net are refused. A cross-coupled gate whose own drain is not beside its fingers, as in the hold pair of `ubx_lat_st`, takes its contact past the row's end when its fingers end the row, and its tie runs up from there clear of every strap.
 
+A VDD diffusion inside an NMOS row, such as a shunt's drain, is allowed in the row right under the resistor row when a load ends on VDD: the diffusion meets a VDD bus in the channel, and the load's VDD end, which runs up to the rail, also runs down to that bus.
+
+A pin's jog runs level with its via where it can. Where a pad of another port lies between a true and complement pair, one or both jogs are lifted or lowered by a track or two on a Metal2 riser, and the pin groups are placed in whichever order lets every group find its tracks.
+
 ## Channels of several tracks
 
-When two nets' buses overlap in a channel, they take two tracks. A strap that would cross the nearer bus of another net stops on a Metal1 landing pad at its row's edge, and a Metal2 jumper with a Via1 at each end carries it over the nearer bus to its own. The drawer stacks the tracks in the order that needs the fewest jumpers and puts no jumper where a gate tie rises. In `ubx_lat_st` the clock channel needs one track, because the sampling pair sits over the clock device that feeds it and the hold pair over the other, and the output channel needs two.
+When two nets' buses overlap in a channel, they take two tracks. A strap that would cross the nearer bus of another net stops on a Metal1 landing pad at its row's edge, and a Metal2 jumper with a Via1 at each end carries it over the nearer bus to its own. The drawer stacks the tracks in the order that needs the fewest jumpers and puts no jumper where a gate tie or another net's jumper rises. Over a resistor row it also slides the resistors along the band, from the centre outwards, to the first place where the channel below needs no such clash. In `ubx_lat_st` the clock channel needs one track, because the sampling pair sits over the clock device that feeds it and the hold pair over the other, and the output channel needs two.

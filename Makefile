@@ -5,7 +5,7 @@ PYTHON3 ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
-CELLS := ubx_bias ubx_buf ubx_lat_st
+CELLS := ubx_bias ubx_buf ubx_lat_st ubx_lat_lv
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/ubrix_site.lef

@@ -69,3 +69,45 @@ def test_resistor_row_keeps_the_centre_where_it_serves(rules):
     cell = build("shunted", rules)
     row = cell.rows[-1]
     assert row.x0 == ((cell.width - row.span(cell.resistor_grid)) // 2) // 5 * 5
+
+
+# STRIPS IN ONE ROW
+
+def lat_lv(rules, rows=None):
+    root = Path(__file__).resolve().parents[1] / "cells"
+    plan = read_plan(root / "ubx_lat_lv.toml")
+    if rows:
+        plan = dict(plan, rows=rows)
+    return CellLayout("ubx_lat_lv", root / "ubx_lat_lv.spice", plan, rules).build()
+
+
+def test_strips_of_a_row_keep_the_activ_space_and_hold_their_gate_pads(rules):
+    cell = lat_lv(rules)
+    row = cell.rows[1]
+    assert row.groups() == [(0, 2), (3, 19), (20, 36), (37, 45)]
+    activ = sorted((s for s in cell.shapes if s.layer == "Activ" and row.y0 <= s.y0 < row.top), key=lambda s: s.x0)
+    assert len(activ) == 4
+    for left, right in zip(activ, activ[1:]):
+        assert right.x0 - left.x1 >= cell.grid.activ_space
+    # Q's hold device opens its strip, so its contact sits in the break before it, clear of both straps
+    index = row.contacts["Q"]
+    assert index == 36.5
+    x = row.diffusion_x(cell.grid, index)
+    for neighbour in (36, 37):
+        assert abs(x - row.diffusion_x(cell.grid, neighbour)) >= cell.grid.pad // 2 + cell.grid.m1_space + cell.grid.strap // 2
+
+
+@pytest.mark.parametrize("rows", [
+    [["XTS", "XTH"], ["|", "XS1", "XS2", "XSS", "XSH", "XH1", "XH2"], ["XR1", "XR2"]],
+    [["XTS", "XTH"], ["XS1", "XS2", "|", "|", "XSS", "XSH", "XH1", "XH2"], ["XR1", "XR2"]],
+    [["XTS", "XTH"], ["XS1", "XS2", "XSS", "XSH", "XH1", "XH2", "|"], ["XR1", "XR2"]],
+])
+def test_a_break_that_stands_between_no_two_devices_is_refused(rules, rows):
+    with pytest.raises(LayoutError, match="a strip break must stand between two devices"):
+        lat_lv(rules, rows)
+
+
+def test_devices_that_share_no_diffusion_still_need_a_break(rules):
+    rows = [["XTS", "XTH"], ["XS1", "XS2", "XSS", "XSH", "XH1", "XH2"], ["XR1", "XR2"]]
+    with pytest.raises(LayoutError, match="shares no diffusion"):
+        lat_lv(rules, rows)

@@ -1,6 +1,7 @@
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from ubrix.char import buf_table, runner
@@ -11,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "lat"
 DRIVER = ROOT / "benches" / "clock_driver.sp"  # the level-shifting clock driver that the latch benches assume
 RUNS = runner.RUNS / "lat_table"
-USAGE = "usage: python -m ubrix.char.lat_table LAT.spice BUF.spice BIAS.spice TABLE.md"
+USAGE = ("usage: python -m ubrix.char.lat_table LAT.spice BUF.spice BIAS.spice TABLE.md [LAT_ST.spice] "
+         "(LAT_ST.spice, the ubx_lat_st to compare with, goes with ubx_lat_lv only)")
 
 LAT_PORTS = ("D", "D_N", "CK", "CK_N", "Q", "Q_N", "VBN", "VDD", "VSS")
 
@@ -53,13 +55,46 @@ class LatTableError(buf_table.BufTableError):
     pass
 
 
+@dataclass(frozen=True)
+class Latch:
+    name: str
+    clock: str  # template of the clock path, in BENCHES
+    driver: bool  # the clock path holds the level-shifting driver of DRIVER
+    clock_source: str  # what the clock path's supply feeds, for the table
+    beside: str = None  # latch whose delays and energy the table sets beside this one's
+
+
+LATCHES = {
+    "ubx_lat_st": Latch("ubx_lat_st", "clock.sp", True, "Clock driver"),
+    "ubx_lat_lv": Latch("ubx_lat_lv", "clock_lv.sp", False, "Clock buffer, four ubx_buf", "ubx_lat_st"),
+}
+
+
+def latch(netlists):
+    return LATCHES[netlists[0].name.lower()]
+
+
 # NETLISTS
-def read_netlists(lat_path, buf_path, bias_path):
-    lat = buf_table.read_cell(lat_path, "ubx_lat_st", LAT_PORTS)
+def cell_name(path):
+    """Name of the first subcircuit in a netlist, if it is one of LATCHES."""
+    path = Path(path)
+    for line in buf_table.logical_lines(path):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            name = words[1].lower() if len(words) > 1 else ""
+            if name not in LATCHES:
+                raise LatTableError(f"{path}: .subckt {name} where {' or '.join(LATCHES)} was expected")
+            return name
+    raise LatTableError(f"{path}: no .subckt of {' or '.join(LATCHES)}")
+
+
+def read_netlists(lat_path, buf_path, bias_path, name=None):
+    name = name or cell_name(lat_path)
+    lat = buf_table.read_cell(lat_path, name, LAT_PORTS)
     buf, bias = buf_table.read_netlists(buf_path, bias_path)
     for net in ("D", "D_N", "CK", "CK_N", "VBN"):
         if not lat.gated(net):
-            raise LatTableError(f"{lat.path}: no MOS of ubx_lat_st has its gate on {net}")
+            raise LatTableError(f"{lat.path}: no MOS of {name} has its gate on {net}")
     buf_table.mirror_ratio(lat, bias)
     return lat, buf, bias
 
@@ -213,15 +248,19 @@ def fill(name, **fields):
 def header(bench, corner, netlists):
     """Corner, netlists, supplies, bias and the clock path, which every bench shares."""
     lat, buf, bias = netlists
-    if not DRIVER.is_file():
-        raise LatTableError(f"no clock driver at {DRIVER}")
-    return fill("header.sp", bench=bench, corner=corner.name, mos=corner.mos, res=corner.res, temp=corner.temp,
-                vdd=corner.vdd, lat=lat.path.resolve(), buf=buf.path.resolve(), bias=bias.path.resolve(),
-                driver=DRIVER, clock=fill("clock.sp"))
+    cell = latch(netlists)
+    driver = ""
+    if cell.driver:
+        if not DRIVER.is_file():
+            raise LatTableError(f"no clock driver at {DRIVER}")
+        driver = f".include {DRIVER}"
+    return fill("header.sp", cell=cell.name, bench=bench, corner=corner.name, mos=corner.mos, res=corner.res,
+                temp=corner.temp, vdd=corner.vdd, lat=lat.path.resolve(), buf=buf.path.resolve(),
+                bias=bias.path.resolve(), driver=driver, clock=fill(cell.clock))
 
 
 def deck(bench, corner, netlists, body, **fields):
-    return header(bench, corner, netlists) + fill(body, **fields)
+    return header(bench, corner, netlists) + fill(body, cell=latch(netlists).name, **fields)
 
 
 def states_deck(corner, netlists):
@@ -304,11 +343,17 @@ def run(text, want, may_fail, folder):
     return values
 
 
-def simulate(netlists, corners=None, runs=None):
+def beside_jobs(corner, netlists):
+    """The state and delay runs of the latch set beside the one under test, keys prefixed with its name."""
+    return [(f"{latch(netlists).name}_{key}", text, want, may_fail)
+            for key, text, want, may_fail in jobs(corner, netlists)[:2]]
+
+
+def simulate(netlists, corners=None, runs=None, beside=None):
     """Raw results, corner name to run key to values; every run in its own folder."""
-    runs = Path(runs or RUNS)
+    runs = Path(runs or RUNS) / latch(netlists).name
     tasks = [(corner, key, text, want, may_fail) for corner in corners or CORNERS
-             for key, text, want, may_fail in jobs(corner, netlists)]
+             for key, text, want, may_fail in jobs(corner, netlists) + (beside_jobs(corner, beside) if beside else [])]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [(corner, key, pool.submit(run, text, want, may_fail, runs / corner.name / key))
                    for corner, key, text, want, may_fail in tasks]
@@ -322,35 +367,46 @@ def simulate(netlists, corners=None, runs=None):
     return results
 
 
-def figures(corner, raw, netlists):
-    """Table figures of one corner from its raw results."""
+def latch_figures(corner, states, delay, netlists, label=""):
+    """Swing, currents, delays and energy of one corner from the state and delay runs."""
     lat, _, bias = netlists
-    runs = {key: need(raw, key, corner.name) for key in ["states", "delay"] + [f"div{rate}" for rate in RATES_GHZ]}
-
-    where = f"{corner.name} state bench"
-    levels = check_states(runs["states"], where)
+    where = f"{corner.name} {label}state bench"
+    levels = check_states(states, where)
     swing_at, swing = least(swings(levels))
-    supply_at, supply = greatest({name: need(runs["states"], f"supply{index}", where)
+    supply_at, supply = greatest({name: need(states, f"supply{index}", where)
                                   for index, (name, _, _, _) in enumerate(STATES)})
-    driver = greatest({name: need(runs["states"], f"driver{index}", where)
+    driver = greatest({name: need(states, f"driver{index}", where)
                        for index, (name, _, _, _) in enumerate(STATES)})[1]
     clock_high, clock_low = clock_levels(levels)
     nominal = IREF * buf_table.mirror_ratio(lat, bias)
+    delays = arcs(delay, f"{corner.name} {label}delay bench")
+    return {
+        "swing": swing, "swing_at": swing_at, "supply": supply, "supply_at": supply_at, "nominal_tail": nominal,
+        "mirror": supply / nominal - 1, "driver": driver, "clock_high": clock_high, "clock_low": clock_low,
+        "delays": delays, "energy": corner.vdd * supply * delays["ckq"],
+        "clocked_energy": corner.vdd * (supply + driver) * delays["ckq"], "vdd": corner.vdd,
+    }
 
-    delays = arcs(runs["delay"], f"{corner.name} delay bench")
+
+def beside_figures(corner, raw, netlists):
+    """Figures of the latch set beside the one under test, from its prefixed runs."""
+    name = latch(netlists).name
+    states, delay = (need(raw, f"{name}_{key}", corner.name) for key in ("states", "delay"))
+    return latch_figures(corner, states, delay, netlists, f"{name} ")
+
+
+def figures(corner, raw, netlists):
+    """Table figures of one corner from its raw results."""
+    runs = {key: need(raw, key, corner.name) for key in ["states", "delay"] + [f"div{rate}" for rate in RATES_GHZ]}
+    found = latch_figures(corner, runs["states"], runs["delay"], netlists)
+
     divider = {}
     for rate in RATES_GHZ:
         period, start = divider_window(rate)
         where = f"{corner.name} divider at {rate} GHz"
         divider[rate] = (cycle_swing(runs[f"div{rate}"], where), divides(runs[f"div{rate}"], period, start))
-
-    return {
-        "swing": swing, "swing_at": swing_at, "supply": supply, "supply_at": supply_at, "nominal_tail": nominal,
-        "mirror": supply / nominal - 1, "driver": driver, "clock_high": clock_high, "clock_low": clock_low,
-        "delays": delays, "divider": divider,
-        "rate": highest_rate(divider), "rate_crossing": crossing_rate(divider),
-        "energy": corner.vdd * supply * delays["ckq"], "vdd": corner.vdd,
-    }
+    found.update(divider=divider, rate=highest_rate(divider), rate_crossing=crossing_rate(divider))
+    return found
 
 
 # TABLE
@@ -376,13 +432,14 @@ def divider_text(swing, divided):
     return f"{swing:.1f}" if divided else f"{swing:.1f}, no division"
 
 
-def rows(results):
+def ps(value):
+    return f"{1e12 * value:.1f}"
+
+
+def rows(results, cell=LATCHES["ubx_lat_st"]):
     """(label, text per corner) of every table row."""
     def row(label, text):
         return label, [text(results[corner.name]) for corner in CORNERS]
-
-    def ps(value):
-        return f"{1e12 * value:.1f}"
 
     nominal = results[CORNERS[0].name]["nominal_tail"]
     found = [
@@ -393,7 +450,7 @@ def rows(results):
         row("Supply current, greatest state (uA)", lambda f: f"{1e6 * f['supply']:.1f} ({f['supply_at']})"),
         row(f"Supply current against IREF x width ratio ({1e6 * nominal:.0f} uA)",
             lambda f: f"{100 * f['mirror']:+.1f} %"),
-        row("Clock driver supply current, greatest state (uA)", lambda f: f"{1e6 * f['driver']:.1f}"),
+        row(f"{cell.clock_source} supply current, greatest state (uA)", lambda f: f"{1e6 * f['driver']:.1f}"),
         row("Clock at the pins, greatest low to least high (V)",
             lambda f: f"vdd - {f['vdd'] - f['clock_low']:.3f} to vdd - {f['vdd'] - f['clock_high']:.3f}"),
         row("CK to Q, Q rising (ps)", lambda f: ps(f["delays"]["ckq_rise"])),
@@ -417,17 +474,38 @@ def rows(results):
     return found
 
 
-def table(results, netlists, command, revision, changed):
-    lat, buf, bias = netlists
-    lines = [
-        f"Generated by `python -m ubrix.char.lat_table` from `{shown(lat.path)}`, `{shown(buf.path)}` and "
-        f"`{shown(bias.path)}`. Edit the benches, not this file.",
-        "",
-        "| Figure | " + " | ".join(corner.name for corner in CORNERS) + " |",
-        "|---|" + "---|" * len(CORNERS),
+def beside_rows(results, beside):
+    """(label, texts) of the comparison: the latch set beside and the one under test, at each corner."""
+    def row(label, text):
+        return label, [text(figures) for corner in CORNERS
+                       for figures in (beside[corner.name], results[corner.name])]
+
+    return [
+        row("Least swing in the delay bench (mV)", lambda f: f"{1000 * f['delays']['swing']:.1f}"),
+        row("Least single-ended swing, every state (mV)", lambda f: f"{1000 * f['swing']:.1f}"),
+        row("CK to Q, Q rising (ps)", lambda f: ps(f["delays"]["ckq_rise"])),
+        row("CK to Q, Q falling (ps)", lambda f: ps(f["delays"]["ckq_fall"])),
+        row("D to Q, Q rising (ps)", lambda f: ps(f["delays"]["dq_rise"])),
+        row("D to Q, Q falling (ps)", lambda f: ps(f["delays"]["dq_fall"])),
+        row("CK-to-Q tPD, mean of Q rising and falling (ps)", lambda f: ps(f["delays"]["ckq"])),
+        row("D-to-Q tPD, mean of Q rising and falling (ps)", lambda f: ps(f["delays"]["dq"])),
+        row("Latch supply current IB, greatest state (uA)", lambda f: f"{1e6 * f['supply']:.1f}"),
+        row("Energy, VDD x IB x CK-to-Q tPD (fJ)", lambda f: f"{1e15 * f['energy']:.1f}"),
+        row("Clock path supply current, greatest state (uA)", lambda f: f"{1e6 * f['driver']:.1f}"),
+        row("Energy with the clock path, VDD x (IB + clock path) x CK-to-Q tPD (fJ)",
+            lambda f: f"{1e15 * f['clocked_energy']:.1f}"),
     ]
-    lines += [f"| {label} | " + " | ".join(texts) + " |" for label, texts in rows(results)]
-    lines += [
+
+
+def swing_difference(results, beside):
+    """Greatest difference over the corners between the delay benches' least swings, as a fraction of the
+    beside latch's."""
+    return max(abs(results[corner.name]["delays"]["swing"] / beside[corner.name]["delays"]["swing"] - 1)
+               for corner in CORNERS)
+
+
+def notes_st():
+    return [
         "",
         "VBN comes from ubx_bias at IREF = 50 uA. The latches under test have their own supply, and its current "
         "is the one in the table and in the energy. The clock path follows the review of ubx_lat_st (Design review, "
@@ -453,27 +531,105 @@ def table(results, netlists, command, revision, changed):
         "with 2.4 fF on each latch output. It also found that a ubx_buf-sized driver saves about 0.3 mA "
         "for 1.1 to 1.4 GHz of divider rate.",
     ]
+
+
+def notes_lv():
+    return [
+        "",
+        "VBN comes from ubx_bias at IREF = 50 uA. The latches under test have their own supply, and its current "
+        "is the one in the table and in the energy. The clock stays at the data levels with no level shift, as the "
+        "review of ubx_lat_lv asks (Design review, section Review of ubx_lat_lv, Y6 and Y8). Each clock pin of "
+        "ubx_lat_lv carries about 55 fF, which one ubx_buf follows only to about 2 GHz, so the clock path is four "
+        "ubx_buf in parallel on their own supply (`benches/lat/clock_lv.sp`). They stand in for one buffer with "
+        "four times the devices and current of ubx_buf, and their current is the clock buffer row. Each clock pin "
+        "has 2.4 fF of wiring, and the latches and the ubx_buf are the netlists named above.",
+        "",
+        f"The state bench holds each of the six states for {PHASE * 1e9:g} ns, with D at vdd - 0.4 V and vdd, "
+        "and checks that each state had its clock, D and stored value. In the delay bench the data-level clock "
+        "and D sources have 30 ps edges, D comes from a ubx_buf after a ubx_buf shaper, and Q is loaded by the D "
+        "input of a second ubx_lat_lv on the opposite clock. Delays run from the crossing of CK and CK_N, or of "
+        "D and D_N, to the crossing of Q and Q_N.",
+        "",
+        "The divider is two latches, the second one's Q crossed to the first one's D. Its clock path takes a "
+        "differential sine of 200 mV single-ended amplitude about vdd - 0.2 V, and its output pair is loaded by "
+        "the clock input of a second divider of the same kind, which is four more ubx_buf. The divider starts "
+        "with both latches' Q high. A rate passes when both output pairs cross once in every clock period and "
+        f"every output keeps {FLOOR_MV:.0f} mV in each of the {MEASURED_CYCLES} output cycles after "
+        f"{SETTLE_PERIODS} clock periods of settling, so a divider left near its symmetric state fails.",
+    ]
+
+
+def beside_section(results, beside, netlists):
+    lat, beside_lat = netlists[0], beside["netlists"][0]
+    figures = beside["figures"]
+    names = (latch(beside["netlists"]).name, latch(netlists).name)
+    lines = [
+        "",
+        f"## {names[1]} beside {names[0]}",
+        "",
+        f"Both latches ran the same state and delay benches with the same ubx_buf and ubx_bias netlists, "
+        f"{names[0]} from `{shown(beside_lat.path)}` with its own clock path (a ubx_buf and the level-shifting "
+        f"driver) and {names[1]} from `{shown(lat.path)}` with the four ubx_buf. Both are sized for about 400 mV "
+        f"of single-ended swing, and their least swings in the delay bench differ by "
+        f"{100 * swing_difference(results, figures):.1f} % at most, so the delays are compared at equal swing "
+        "to that accuracy. IB is the latch's own supply current. The clock path's current is measured in the "
+        f"state bench, where the clock path drives one latch. For {names[0]} it is the driver's current alone, "
+        "because its ubx_buf only stands in for the data-level clock that feeds the driver.",
+        "",
+        "| Figure | " + " | ".join(f"{name}, {corner.name}" for corner in CORNERS for name in names) + " |",
+        "|---|" + "---|" * 2 * len(CORNERS),
+    ]
+    lines += [f"| {label} | " + " | ".join(texts) + " |" for label, texts in beside_rows(results, figures)]
+    return lines
+
+
+def table(results, netlists, command, revision, changed, beside=None):
+    lat, buf, bias = netlists
+    cell = latch(netlists)
+    against = f", beside `{shown(beside['netlists'][0].path)}`" if beside else ""
+    lines = [
+        f"Generated by `python -m ubrix.char.lat_table` from `{shown(lat.path)}`, `{shown(buf.path)}` and "
+        f"`{shown(bias.path)}`{against}. Edit the benches, not this file.",
+        "",
+        "| Figure | " + " | ".join(corner.name for corner in CORNERS) + " |",
+        "|---|" + "---|" * len(CORNERS),
+    ]
+    lines += [f"| {label} | " + " | ".join(texts) + " |" for label, texts in rows(results, cell)]
+    lines += notes_lv() if cell.name == "ubx_lat_lv" else notes_st()
+    if beside:
+        lines += beside_section(results, beside, netlists)
     where = f"commit `{revision}`" + (" with local changes to cells, benches or ubrix" if changed else "")
     lines += ["", f"This table was made by `{command}` at {where}.", ""]
     return "\n".join(lines)
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) not in (4, 5):
         raise UsageError(USAGE)
     started = time.monotonic()
     netlists = read_netlists(*argv[:3])
+    cell = latch(netlists)
+    if bool(cell.beside) != (len(argv) == 5):
+        raise UsageError(f"{USAGE}; {cell.name} " + ("needs it" if cell.beside else "takes none"))
+    beside = read_netlists(argv[4], *argv[1:3], name=cell.beside) if cell.beside else None
     output = Path(argv[3])
     revision, changed = buf_table.commit()
 
-    raw = simulate(netlists)
+    raw = simulate(netlists, beside=beside)
     results = {corner.name: figures(corner, raw[corner.name], netlists) for corner in CORNERS}
+    compared = None
+    if beside:
+        compared = {"netlists": beside,
+                    "figures": {corner.name: beside_figures(corner, raw[corner.name], beside) for corner in CORNERS}}
 
     command = "python -m ubrix.char.lat_table " + " ".join(shown(argument) for argument in argv)
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(table(results, netlists, command, revision, changed))
-    for label, texts in rows(results):
+    output.write_text(table(results, netlists, command, revision, changed, compared))
+    for label, texts in rows(results, cell):
         print(f"{label}: " + " | ".join(texts))
+    if compared:
+        for label, texts in beside_rows(results, compared["figures"]):
+            print(f"{label} ({cell.beside}, {cell.name} per corner): " + " | ".join(texts))
     print(f"wrote {output} in {time.monotonic() - started:.0f} s")
 
 

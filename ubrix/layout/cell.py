@@ -18,6 +18,7 @@ BIAS = tuple(template.BIAS_TRACKS)
 
 
 ROUTES = {"klayout.db": "ubrix.layout.cell", "lclayout": "ubrix.layout.lclayout_driver"}
+BREAK = "|"  # in a plan's row, starts a new diffusion strip
 
 
 def read_plan(path):
@@ -48,7 +49,7 @@ def read_plan(path):
 def check_plan(plan, subckt):
     """Every device of the schematic in exactly one row of the plan."""
     where = plan.get("path", "the layout plan")
-    listed = [name for row in plan["rows"] for name in row]
+    listed = [name for row in plan["rows"] for name in row if name != BREAK]
     for name in dict.fromkeys(listed):
         if listed.count(name) > 1:
             raise LayoutError(f"{where}: device {name} is placed {listed.count(name)} times")
@@ -76,13 +77,24 @@ class CellLayout:
         self.height = nm(template.HEIGHT)
 
     def _build_row(self, names):
-        elements = [self.subckt.device(name) for name in names]
+        breaks, elements = set(), []
+        for name in names:
+            if name == BREAK:
+                if not elements or breaks and max(breaks) == len(elements):
+                    raise LayoutError(f"{self.name}: a strip break must stand between two devices: {', '.join(names)}")
+                breaks.add(len(elements))
+            else:
+                elements.append(self.subckt.device(name))
+        if names[-1] == BREAK:
+            raise LayoutError(f"{self.name}: a strip break must stand between two devices: {', '.join(names)}")
         kinds = {element.kind == "r" for element in elements}
         if len(kinds) != 1:
             raise LayoutError(f"{self.name}: a row holds transistors or resistors, not both: {', '.join(names)}")
         if kinds.pop():
+            if breaks:
+                raise LayoutError(f"{self.name}: a resistor row has no strips to break")
             return build_resistor_row(elements, self.resistor_grid)
-        return build_row(elements, self.grid)
+        return build_row(elements, self.grid, breaks)
 
     def _x(self, row, index):
         return row.diffusion_x(self.resistor_grid if row.kind == "r" else self.grid, index)
@@ -93,7 +105,7 @@ class CellLayout:
         diffusions = {n for row in self.rows for n in row.diffusions}
         seen = {}
         for level, row in enumerate(self.rows):
-            for net in dict.fromkeys(row.gates):
+            for net in dict.fromkeys(gate for gate in row.gates if gate is not None):
                 if net in seen:
                     raise LayoutError(f"{self.name}: gate {net} is in rows {seen[net]} and {level}; "
                                       "a gate net that crosses rows is not wired by this drawer")

@@ -84,6 +84,9 @@ class Grid:
         self.pad = _even(max(self.cont + 2 * self.m1_end, self.via1 + 2 * self.via1_end,
                              _ceil_sqrt(rules["M1_d"]) + 10))
         self.poly_pad = self.cont + 2 * self.cont_in_poly
+        # between two strips of a row: the Activ space, or room for a gate pad clear of the straps either side
+        edge = self.cont // 2 + self.cont_in_activ
+        self.group_gap = _round5(max(2 * edge + self.activ_space, self.pad + 2 * self.m1_space + self.strap))
         self.bus = self.via1 + 2 * self.via1_in_m1 + 10
         self.m2_line = self.m2_width + 10
         # gate contact below its row, as a drop from the Activ edge to the contact centre
@@ -130,7 +133,7 @@ class Finger:
 
 @dataclass
 class Row:
-    """One diffusion strip: diffusion nets d0 g0 d1 g1 ... dk of one device kind."""
+    """Diffusion strips of one device kind: nets d0 g0 d1 g1 ... dk, where a gate of None is a break between strips."""
 
     kind: str
     width: int  # finger width
@@ -149,26 +152,54 @@ class Row:
     def fingers(self):
         return len(self.gates)
 
+    def offsets(self, grid):
+        """Centre of each diffusion from the left Activ edge."""
+        found = [grid.end_diffusion - grid.cont_to_gate - grid.cont // 2]
+        for gate in self.gates:
+            found.append(found[-1] + (grid.group_gap if gate is None else self.length + grid.diffusion))
+        return found
+
     def span(self, grid):
-        return 2 * grid.end_diffusion + self.fingers * self.length + (self.fingers - 1) * grid.diffusion
+        return self.offsets(grid)[-1] + grid.end_diffusion - grid.cont_to_gate - grid.cont // 2
 
     def extent(self, grid):
         return self.lead + self.span(grid) + self.trail
 
     def gate_x(self, grid, index):
-        left = self.x0 + grid.end_diffusion + index * (self.length + grid.diffusion)
+        left = self.x0 + self.offsets(grid)[index] + grid.cont // 2 + grid.cont_to_gate
         return left, left + self.length
 
     def diffusion_x(self, grid, index):
-        return self.x0 + grid.end_diffusion - grid.cont_to_gate - grid.cont // 2 + index * (self.length + grid.diffusion)
+        offsets = self.offsets(grid)
+        if index < 0:
+            return self.x0 + offsets[0] - (self.length + grid.diffusion)
+        if index >= len(offsets):
+            return self.x0 + offsets[-1] + (self.length + grid.diffusion)
+        if index != int(index):
+            # a contact in the break between two strips sits half way
+            return self.x0 + (offsets[int(index)] + offsets[int(index) + 1]) // 2
+        return self.x0 + offsets[index]
+
+    def groups(self):
+        """(first, last) diffusion index of each strip."""
+        found, first = [], 0
+        for index, gate in enumerate(self.gates):
+            if gate is None:
+                found.append((first, index))
+                first = index + 1
+        found.append((first, len(self.diffusions) - 1))
+        return found
 
     @property
     def top(self):
         return self.y0 + self.width
 
 
-def build_row(devices, grid):
-    """Chain the devices' fingers into one strip, sharing a diffusion wherever the nets allow."""
+def build_row(devices, grid, breaks=()):
+    """Chain the devices' fingers into strips, sharing a diffusion wherever the nets allow.
+
+    `breaks` holds the positions in `devices` where a new strip starts.
+    """
     if not devices:
         raise LayoutError("a row needs at least one device")
     kinds = {device.kind for device in devices}
@@ -180,7 +211,9 @@ def build_row(devices, grid):
     diffusions, gates = [], []
     for position, device in enumerate(devices):
         ends = (device.source, device.drain)
-        if not diffusions:
+        if position in breaks:
+            gates.append(None)
+        if not diffusions or position in breaks:
             first = device.source
             if device.ng % 2 and position + 1 < len(devices):
                 # an odd finger count ends on the other net: start on the side that the next device does not share
@@ -195,7 +228,7 @@ def build_row(devices, grid):
         chain = [first]
         for finger in range(device.ng):
             chain.append(other if finger % 2 == 0 else first)
-        if diffusions:
+        if diffusions and position not in breaks:
             diffusions.extend(chain[1:])
         else:
             diffusions.extend(chain)
@@ -206,8 +239,10 @@ def build_row(devices, grid):
 def draw_row(row, grid):
     """Activ, gates with their bars below the strip, contacts and straps up to the strip's edges."""
     shapes = []
-    span = row.span(grid)
-    shapes.append(Rect("Activ", row.x0, row.y0, row.x0 + span, row.top))
+    edge = grid.cont // 2 + grid.cont_in_activ
+    for first, last in row.groups():
+        shapes.append(Rect("Activ", row.diffusion_x(grid, first) - edge, row.y0,
+                           row.diffusion_x(grid, last) + edge, row.top))
 
     # diffusion contacts and straps
     contact_y = [row.y0 + y for y in grid.contacts_along(row.width)]
@@ -229,6 +264,8 @@ def draw_row(row, grid):
         else:
             groups.append([net, index, index])
     for net, first, last in groups:
+        if net is None:
+            continue
         for index in range(first, last + 1):
             left, right = row.gate_x(grid, index)
             shapes.append(Rect("GatPoly", left, bar_top, right, row.top + grid.endcap, net))
@@ -267,19 +304,22 @@ def strap_ends(row, grid):
 def choose_contacts(row, grid=None):
     """Put each gate net's contact under a diffusion whose strap leaves upwards, so the space below is free."""
     taken = set()
-    for net in dict.fromkeys(row.gates):
+    for net in dict.fromkeys(gate for gate in row.gates if gate is not None):
         indices = [i for i, gate in enumerate(row.gates) if gate == net]
         if indices != list(range(indices[0], indices[-1] + 1)):
             raise LayoutError(f"gate {net} has fingers in separate groups of its row, which one bar cannot join")
         candidates = []
         for diffusion in range(indices[0], indices[-1] + 2):
             # a contact beside another gate's finger would bring its bar within the poly space of that finger
-            beside_other = ((diffusion == indices[0] and diffusion > 0)
-                            or (diffusion == indices[-1] + 1 and diffusion < len(row.gates)))
+            beside_other = ((diffusion == indices[0] and diffusion > 0 and row.gates[diffusion - 1] is not None)
+                            or (diffusion == indices[-1] + 1 and diffusion < len(row.gates)
+                                and row.gates[diffusion] is not None))
             if row.straps.get(diffusion) == "up" and diffusion not in taken and not beside_other:
                 candidates.append(diffusion)
         own = [d for d in candidates if row.diffusions[d] == net]
-        at_end = indices[0] == 0 or indices[-1] == len(row.gates) - 1
+        starts = indices[0] == 0 or row.gates[indices[0] - 1] is None
+        ends = indices[-1] == len(row.gates) - 1 or row.gates[indices[-1] + 1] is None
+        at_end = starts or ends
         if own:
             # a gate tied to its own drain takes its contact under that drain, where the tie meets the bus
             candidates = own
@@ -295,9 +335,13 @@ def choose_contacts(row, grid=None):
             if indices[0] == 0 and -1 not in taken:
                 row.contacts[net] = -1
                 row.lead = max(row.lead, _round5(reach))
+            elif starts and indices[0] > 0 and indices[0] - 0.5 not in taken:
+                row.contacts[net] = indices[0] - 0.5  # in the break before its strip
             elif indices[-1] == len(row.gates) - 1 and len(row.diffusions) not in taken:
                 row.contacts[net] = len(row.diffusions)
                 row.trail = max(row.trail, _round5(reach))
+            elif ends and indices[-1] < len(row.gates) - 1 and indices[-1] + 1.5 not in taken:
+                row.contacts[net] = indices[-1] + 1.5  # in the break after its strip
             else:
                 raise LayoutError(f"gate {net}: no diffusion beside its fingers leaves upwards, so its contact has no room")
             taken.add(row.contacts[net])

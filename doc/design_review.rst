@@ -361,7 +361,7 @@ Before ``ubx_lat_st`` was sized and drawn, one reviewer with no part in it read 
 Review of ``ubx_lat_lv``
 ------------------------
 
-Before ``ubx_lat_lv`` was designed, one reviewer with no part in it read the latch's plan, the library as built and the drawer, and ran short schematic ngspice runs of the latch at both corners. Nothing was drawn or extracted for the review. Thirteen faults were found, Y1 to Y13. None of the fixes is built yet: the latch itself is pending, and each row names what will carry it. The drawer grew the inner VDD diffusions that this latch needs (a VDD bus under the resistor row, which the loads' VDD ends take to the rail), pins that lift a jog on a Metal2 riser where a pad lies between a pair, and a resistor row that slides along its band to avoid clashes.
+Before ``ubx_lat_lv`` was designed, one reviewer with no part in it read the latch's plan, the library as built and the drawer, and ran short schematic ngspice runs of the latch at both corners. Nothing was drawn or extracted for the review. Thirteen faults were found, Y1 to Y13. The library cell takes the review's sizing for N = 16 (64 um shunts, 16 um hold devices, l = 5.15 um loads) and its clock levels, and the N = 2 first build stays as a case in ``tests/cases/lat_lv/``. The drawer grew the inner VDD diffusions that this latch needs (a VDD bus under the resistor row, which the loads' VDD ends take to the rail), pins that lift a jog on a Metal2 riser where a pad lies between a pair, and a resistor row that slides along its band to avoid clashes.
 
 .. list-table::
    :header-rows: 1
@@ -376,17 +376,17 @@ Before ``ubx_lat_lv`` was designed, one reviewer with no part in it read the lat
      - high
      - The clock high "at the lowest high that a library output can have" has no fixed point once ``ubx_lat_lv`` counts: each step lowers its own output's high, and the room for levels falls from 282 to 118 mV.
      - CK and CK_N are declared at ``ubx_buf``'s and ``ubx_lat_st``'s output levels, vdd - 0.365 to vdd - 0.035; an output of ``ubx_lat_lv`` never clocks another one directly.
-     - Not built; ``review:lat_lv_clock_high``.
+     - ``levels`` of ``ubx_lat_lv``; the ``swing`` bench's part for this latch is pending (``review:lat_lv_clock_high``).
    * - Y2
      - high
      - N = 2 with a 16 um hold pair loses its state at the slow corner with the clock high 35 mV under VDD, although its loop gain at balance is 2.31.
      - 32 um hold devices at N = 2; retention is judged by the worst-state bench at both corners with the tail 15 % low.
-     - Not built; the N = 2 case of ``ubx_lat_lv``.
+     - The N = 2 case in ``tests/cases/lat_lv/`` takes 32 um hold devices; its drawn layout is clean in DRC and LVS and fails ``logic`` against the library's levels, the expected miss.
    * - Y3
      - medium
      - N = 2 cannot declare legal levels: its high sits 162 to 170 mV under VDD and its highest low 375 to 377 mV under, only 145 mV apart.
      - Its levels stay with its test case and its pending reason, not in the library configuration.
-     - Not built.
+     - The N = 2 case keeps its own levels out of the library configuration.
    * - Y4
      - high
      - With the clock high at VDD the transparent low at the slow corner is 418 mV under VDD, lower than with the clock high 35 mV under, so a bench at the lowest clock high alone overstates the room for levels (330 against 243 mV in one sizing).
@@ -396,7 +396,7 @@ Before ``ubx_lat_lv`` was designed, one reviewer with no part in it read the lat
      - high
      - A hold shunt N times a hold device is 256 um at N = 16 and loads CK with 187 fF against 52 fF on CK_N, and the room for levels falls to 288 mV.
      - N applies to the sampling shunt; the hold shunt equals it (64 um), which gives 56 and 52 fF and 313 mV of room. The architecture's sentence on the shunts is not ours to edit; this row records the change.
-     - Not built.
+     - ``cells/ubx_lat_lv.spice``.
    * - Y6
      - medium
      - The clock pins load 52 to 56 fF, and a ``ubx_buf`` brings only 273 mV of clock at 4 GHz.
@@ -406,12 +406,12 @@ Before ``ubx_lat_lv`` was designed, one reviewer with no part in it read the lat
      - high
      - At R*(IB/2) = 400 mV, N = 16 gives 356 mV (typ) and 372 mV (slow) and only 295 mV of room for levels; much more drop leaves the slow-corner devices out of saturation.
      - l = 5.15 um loads, about 426 mV (typ) and 435 mV (slow): 378 and 391 mV of swing and 313 mV of room; the headroom study reports this latch too.
-     - Not built.
+     - ``cells/ubx_lat_lv.spice`` and its ``levels``; the headroom study of this latch is not written yet.
    * - Y8
      - medium
      - The level-shifting clock driver of ``ubx_lat_st`` makes this latch worse (291 mV of room).
      - A data-level clock with no shift.
-     - Not built.
+     - ``levels`` of ``ubx_lat_lv``.
    * - Y9
      - medium
      - The two-parameter refit of R*(IB/2)*N/(1+N) is ill-conditioned, and N = 1 and N = 2 lose their state at the declared clock levels.
@@ -421,12 +421,12 @@ Before ``ubx_lat_lv`` was designed, one reviewer with no part in it read the lat
      - medium
      - With single-finger sampling devices and even-finger hold devices the six pair devices chain into one strip in no order, and two pair rows are refused.
      - The drawer learns two diffusion groups in one row, or the sizing takes odd finger counts. A trial at N = 2 with odd counts (6 um pairs in 2 um fingers, 12 um shunts) already builds clean in DRC and LVS.
-     - ``review:lat_lv_two_groups``; ``tests/test_growth.py`` for the inner VDD bus.
+     - Built: a plan may break a row into strips with ``|``, and ``ubx_lat_lv`` puts its sampling pair, its two shunts and its hold pair in four strips of one row (25.44 um). ``tests/test_growth.py``; ``drc``, ``lvs`` and ``logic`` on ``ubx_lat_lv``.
    * - Y11
      - low
      - A planted shunt ratio of 4 is caught by only 13 mV, and passes with the clock high at VDD.
      - The planted fault lowers the ratio to 3.
-     - Not built; ``library:fault:shunt_ratio_low``.
+     - Pending (``library:fault:shunt_ratio_low``) until the swing bench runs ``ubx_lat_lv``.
    * - Y12
      - low
      - At the fast corner the highest low leaves only 21.8 mV of margin on the proposed vdd - 0.385 V.

@@ -49,6 +49,8 @@ A VDD diffusion inside an NMOS row, such as a shunt's drain, is allowed in the r
 
 A pin's jog runs level with its via where it can. Where a pad of another port lies between a true and complement pair, one or both jogs are lifted or lowered by a track or two on a Metal2 riser, and the pin groups are placed in whichever order lets every group find its tracks.
 
+A row may be broken into strips with `|` in its plan, each strip a chain of shared diffusions. Two strips keep the Activ space and room for a gate pad between them, and a gate whose fingers open or close a strip may take its contact in that break. `ubx_lat_lv` holds its sampling pair, its two shunts and its hold pair in four strips of one row.
+
 ## Channels of several tracks
 
 When two nets' buses overlap in a channel, they take two tracks. A strap that would cross the nearer bus of another net stops on a Metal1 landing pad at its row's edge, and a Metal2 jumper with a Via1 at each end carries it over the nearer bus to its own. The drawer stacks the tracks in the order that needs the fewest jumpers and puts no jumper where a gate tie or another net's jumper rises. Over a resistor row it also slides the resistors along the band, from the centre outwards, to the first place where the channel below needs no such clash. In `ubx_lat_st` the clock channel needs one track, because the sampling pair sits over the clock device that feeds it and the hold pair over the other, and the output channel needs two.

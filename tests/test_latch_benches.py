@@ -8,13 +8,14 @@ import pytest
 
 from conftest import meets, spec_row as row
 
-from benches import headroom
+from benches import headroom, neff
 from ubrix.char import fixture, runner
 from ubrix.cli import guarded
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "latch_benches"
 IDEAL = CASES / "ideal_latch.spice"
+IDEAL_LV = CASES / "ideal_lat_lv.spice"
 FAULT = ROOT / "tests" / "faults" / "swing_d_equal.patch"
 CONFIG = ROOT / "signoff" / "ubrix.toml"
 STATES = headroom.STATES
@@ -24,12 +25,18 @@ CORNERS = {
     "typ_1p20V_25C": ("mos_tt", "res_typ", 1.2, 25),
     "slow_1p08V_125C": ("mos_ss", "res_wcs", 1.08, 125),
 }
-SWING_FIGURES = ["swing_q_transparent_mv", "swing_q_hold_equal_mv", "swing_q_hold_opposite_mv",
-                 "swing_q_n_transparent_mv", "swing_q_n_hold_equal_mv", "swing_q_n_hold_opposite_mv",
-                 "worst_q_mv", "worst_q_n_mv", "least_mv", "worst_output", "worst_one_state", "worst_zero_state",
-                 "hold_opposite_ok", "states_ok", "worst_mv",
-                 "ck_high_drop_mv", "ck_low_drop_mv", "ck_n_high_drop_mv", "ck_n_low_drop_mv"]
-IDEAL_DEFAULTS = {"ry": 1000, "ryn": 1000, "isample": 400e-6, "ihold": 400e-6, "ileak": 0, "ishunt": 0, "vbn0": 0.48}
+# st is ubx_lat_st; lvq3 and lvvdd are ubx_lat_lv with CK high at the lowest library high and at vdd
+LATCHES = ["st", "lvq3", "lvvdd"]
+LATCH_FIGURES = ["swing_q_transparent_{}_mv", "swing_q_hold_equal_{}_mv", "swing_q_hold_opposite_{}_mv",
+                 "swing_q_n_transparent_{}_mv", "swing_q_n_hold_equal_{}_mv", "swing_q_n_hold_opposite_{}_mv",
+                 "worst_q_{}_mv", "worst_q_n_{}_mv", "least_{}_mv", "worst_output_{}", "worst_one_state_{}",
+                 "worst_zero_state_{}", "hold_opposite_ok_{}", "states_ok_{}", "worst_{}_mv", "high_drop_{}_mv",
+                 "low_drop_{}_mv", "ck_high_drop_{}_mv", "ck_low_drop_{}_mv", "ck_n_high_drop_{}_mv", "ck_n_low_drop_{}_mv"]
+SWING_FIGURES = [name.format(latch) for latch in LATCHES for name in LATCH_FIGURES] + [
+    "supply_v", "worst_st_mv", "worst_lv_mv", "worst_mv", "worst_latch", "worst_output", "worst_one_state", "worst_zero_state"]
+# The ideal ubx_lat_lv swings 500 mV, so that ubx_lat_st gives the worst unless a case lowers it.
+IDEAL_DEFAULTS = {"ry": 1000, "ryn": 1000, "isample": 400e-6, "ihold": 400e-6, "ileak": 0, "ishunt": 0, "vbn0": 0.48,
+                  "lv_ry": 1000, "lv_ryn": 1000, "lv_isample": 500e-6, "lv_ihold": 500e-6, "lv_ileak": 0, "lv_gclock": 0}
 # D - D_N through each state of the bench
 DATA = {"t1": 0.4, "h1e": 0.4, "h1o": -0.4, "t0": -0.4, "h0e": -0.4, "h0o": 0.4}
 
@@ -57,9 +64,9 @@ def corner_head(corner, *cells):
     return [f".lib cornerMOSlv.lib {mos}", f".lib cornerRES.lib {res}", f".temp {temp}", *(f".include {cell}" for cell in cells)]
 
 
-def on_ideal_cells(folder, cells=IDEAL, text=None, root=ROOT, change=None, **values):
-    # The clock driver is a real circuit, so the ideal latch runs with the kit's models too.
-    deck = swing_deck(corner_head("typ_1p20V_25C", cells), IDEAL_DEFAULTS | values, text, root, change)
+def on_ideal_cells(folder, cells=IDEAL, text=None, root=ROOT, change=None, lv=IDEAL_LV, **values):
+    # The clock driver is a real circuit, so the ideal latches run with the kit's models too.
+    deck = swing_deck(corner_head("typ_1p20V_25C", cells, lv), IDEAL_DEFAULTS | values, text, root, change)
     return runner.run(deck, want=SWING_FIGURES, folder=folder)
 
 
@@ -108,15 +115,17 @@ def test_worst_swing_is_the_lowest_1_against_the_highest_0(tmp_path, ry, ryn, is
     values = on_ideal_cells(tmp_path, ry=ry, ryn=ryn, isample=isample * 1e-6, ihold=ihold * 1e-6,
                             ileak=ileak * 1e-6, ishunt=ishunt * 1e-6)
 
-    assert values["states_ok"] == 1
-    assert values["hold_opposite_ok"] == 1
+    assert values["states_ok_st"] == 1
+    assert values["hold_opposite_ok_st"] == 1
     assert values["worst_mv"] == pytest.approx(worst, abs=0.01)
-    assert values["least_mv"] == pytest.approx(worst, abs=0.01)
+    assert values["least_st_mv"] == pytest.approx(worst, abs=0.01)
+    assert values["worst_latch"] == 1
     assert (values["worst_output"], values["worst_one_state"], values["worst_zero_state"]) == (output, one, zero)
+    assert (values["worst_output_st"], values["worst_one_state_st"], values["worst_zero_state_st"]) == (output, one, zero)
     for name, ohms in (("q", ry), ("q_n", ryn)):
-        assert values[f"swing_{name}_transparent_mv"] == pytest.approx(ohms * isample / 1000, abs=0.01)
-        assert values[f"swing_{name}_hold_equal_mv"] == pytest.approx(ohms * (ihold + ileak) / 1000, abs=0.01)
-        assert values[f"swing_{name}_hold_opposite_mv"] == pytest.approx(ohms * (ihold - ileak) / 1000, abs=0.01)
+        assert values[f"swing_{name}_transparent_st_mv"] == pytest.approx(ohms * isample / 1000, abs=0.01)
+        assert values[f"swing_{name}_hold_equal_st_mv"] == pytest.approx(ohms * (ihold + ileak) / 1000, abs=0.01)
+        assert values[f"swing_{name}_hold_opposite_st_mv"] == pytest.approx(ohms * (ihold - ileak) / 1000, abs=0.01)
 
 
 @pytest.mark.parametrize("ry, ryn", [(997, 1000), (1000, 997)])
@@ -140,9 +149,9 @@ def test_planted_fault_reads_zero(tmp_path):
     # The swing itself hardly moves under the fault, so only the state check can catch it.
     values = on_ideal_cells(tmp_path, text=patched_swing(tmp_path))
 
-    assert values["least_mv"] == pytest.approx(400, abs=0.01)
-    assert values["hold_opposite_ok"] == 0
-    assert values["states_ok"] == 0
+    assert values["least_st_mv"] == pytest.approx(400, abs=0.01)
+    assert values["hold_opposite_ok_st"] == 0
+    assert values["states_ok_st"] == 0
     assert values["worst_mv"] == 0
     assert not meets("swing_floor", values["worst_mv"])
 
@@ -153,8 +162,8 @@ def test_planted_fault_reads_zero(tmp_path):
 def test_data_just_past_the_stored_value(tmp_path, state, data, passes):
     values = on_ideal_cells(tmp_path, change=data_sources(DATA | {state: data}))
 
-    assert values["hold_opposite_ok"] == passes
-    assert values["states_ok"] == passes
+    assert values["hold_opposite_ok_st"] == passes
+    assert values["states_ok_st"] == passes
     assert values["worst_mv"] == pytest.approx(400 if passes else 0, abs=0.01)
 
 
@@ -169,7 +178,7 @@ def test_latch_that_loses_its_state_fails(tmp_path):
     # The hold pair carries nothing and the sampling pair stays on, so D writes through while CK is low.
     values = on_ideal_cells(tmp_path, ihold=0, ileak=400e-6)
 
-    assert values["hold_opposite_ok"] == 0
+    assert values["hold_opposite_ok_st"] == 0
     assert values["worst_mv"] == 0
 
 
@@ -177,7 +186,7 @@ def test_latch_that_loses_its_state_fails(tmp_path):
 def test_other_states_off_their_data_fail(tmp_path, state):
     values = on_ideal_cells(tmp_path, change=data_sources(DATA | {state: -DATA[state]}))
 
-    assert values["states_ok"] == 0
+    assert values["states_ok_st"] == 0
     assert values["worst_mv"] == 0
 
 
@@ -186,7 +195,7 @@ def test_clock_off_its_levels_fails(tmp_path):
     values = on_ideal_cells(tmp_path, change=[(r"^vcin cin 0 .*$", "vcin cin 0 {vdd}"),
                                               (r"^vcin_n cin_n 0 .*$", "vcin_n cin_n 0 {vdd - 0.4}")])
 
-    assert values["states_ok"] == 0
+    assert values["states_ok_st"] == 0
     assert values["worst_mv"] == 0
 
 
@@ -195,6 +204,12 @@ def test_clock_off_its_levels_fails(tmp_path):
 def test_broken_cells_fail(tmp_path, cells):
     with pytest.raises(runner.SimulationError):
         on_ideal_cells(tmp_path, cells=CASES / cells)
+
+
+@pytest.mark.parametrize("cells", ["no_latch.spice", "absent.spice"])
+def test_broken_lv_cells_fail(tmp_path, cells):
+    with pytest.raises(runner.SimulationError):
+        on_ideal_cells(tmp_path, lv=CASES / cells)
 
 
 def test_missing_parameter_fails(tmp_path):
@@ -219,7 +234,7 @@ def test_transient_too_short_for_the_windows_fails(tmp_path):
 def schematic_swing(request, tmp_path_factory):
     corner = request.param
     vdd = CORNERS[corner][2]
-    head = corner_head(corner, *(ROOT / "cells" / f"{cell}.spice" for cell in ("ubx_lat_st", "ubx_bias")))
+    head = corner_head(corner, *(ROOT / "cells" / f"{cell}.spice" for cell in ("ubx_lat_st", "ubx_bias", "ubx_lat_lv")))
     deck = swing_deck(head, change=[(r"^\.param vdd=1\.2$", f".param vdd={vdd}")])
     return corner, vdd, runner.run(deck, want=SWING_FIGURES, folder=tmp_path_factory.mktemp(corner))
 
@@ -227,11 +242,12 @@ def schematic_swing(request, tmp_path_factory):
 def test_schematic_holds_the_floor_in_every_state(schematic_swing):
     _, _, values = schematic_swing
 
-    assert values["states_ok"] == 1
+    assert [values[f"states_ok_{latch}"] for latch in LATCHES] == [1, 1, 1]
     assert meets("swing_floor", values["worst_mv"])
     per_state = [value for name, value in values.items() if name.startswith("swing_")]
-    assert len(per_state) == 6
+    assert len(per_state) == 18
     assert values["worst_mv"] <= min(per_state)
+    assert values["worst_mv"] == min(values["worst_st_mv"], values["worst_lv_mv"])
 
 
 def test_driver_gives_the_declared_clock_levels(schematic_swing):
@@ -240,8 +256,8 @@ def test_driver_gives_the_declared_clock_levels(schematic_swing):
     cell = next(entry for entry in configuration()["cell"] if entry["name"] == "ubx_lat_st")
     for pin in ("ck", "ck_n"):
         low, high = (fixture.evaluate(level, vdd) for level in cell["levels"][pin.upper()])
-        assert values[f"{pin}_high_drop_mv"] == pytest.approx(1000 * (vdd - high), abs=15), corner
-        assert values[f"{pin}_low_drop_mv"] == pytest.approx(1000 * (vdd - low), abs=15), corner
+        assert values[f"{pin}_high_drop_st_mv"] == pytest.approx(1000 * (vdd - high), abs=15), corner
+        assert values[f"{pin}_low_drop_st_mv"] == pytest.approx(1000 * (vdd - low), abs=15), corner
 
 
 # SIGNOFF CONFIGURATION
@@ -251,6 +267,7 @@ def test_benches_and_fault_are_listed():
     faults = {entry["name"]: entry for entry in config["fault"]}
 
     assert benches["swing"]["deck"] == "benches/swing.sp"
+    assert benches["swing"]["post"] == "python3 -m benches.neff"
     assert benches["headroom"]["command"] == "python3 -m benches.headroom"
     assert set(benches["headroom"]["cell"]) == {"ubx_lat_st", "ubx_bias"}
     assert faults["swing_d_equal"] == {"name": "swing_d_equal", "patch": "tests/faults/swing_d_equal.patch",
@@ -270,7 +287,7 @@ def test_fault_patch_says_what_it_is_and_applies(tmp_path):
 # HEADROOM: STATES AND NETLIST
 def test_headroom_measures_the_windows_of_the_swing_bench():
     text = (ROOT / "benches" / "swing.sp").read_text()
-    windows = re.findall(r"(?m)^meas tran q_(\w+) avg v\(q\) from=(\S+)n to=(\S+)n$", text)
+    windows = re.findall(r"(?m)^  meas tran q_(\w+)_\$latch avg q_\$latch from=(\S+)n to=(\S+)n$", text)
 
     assert [state for state, _, _ in windows] == STATES
     for number, (_, start, end) in enumerate(windows, 1):
@@ -481,3 +498,275 @@ def test_garbled_headroom_output_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(headroom, "deck", short_deck)
     with pytest.raises(runner.MeasureError, match="m3_vdss_h1o"):
         headroom.measure(cells, header, tmp_path / "run")
+
+
+# BOTH LATCHES
+# lv_gclock of 2 uA per 35 mV makes the transparent swing of the lvvdd pass 2 mV larger (+) or smaller (-) than lvq3's.
+GCLOCK = 2e-6 / 0.035
+
+
+@pytest.mark.parametrize("isample, lv_isample, sign, worst, latch, worst_lv", [
+    (400, 399, 1, 399, 2, 399),
+    (398, 399, 1, 398, 1, 399),
+    (400, 399, -1, 397, 3, 397),
+    (396, 399, -1, 396, 1, 397),
+])
+def test_worst_over_both_latches_and_both_clock_highs(tmp_path, isample, lv_isample, sign, worst, latch, worst_lv):
+    values = on_ideal_cells(tmp_path, isample=isample * 1e-6, ihold=420e-6, lv_isample=lv_isample * 1e-6,
+                            lv_ihold=420e-6, lv_gclock=sign * GCLOCK)
+
+    assert [values[f"states_ok_{name}"] for name in LATCHES] == [1, 1, 1]
+    assert values["worst_st_mv"] == pytest.approx(isample, abs=0.01)
+    assert values["worst_lvq3_mv"] == pytest.approx(lv_isample, abs=0.01)
+    assert values["worst_lvvdd_mv"] == pytest.approx(lv_isample + 2 * sign, abs=0.01)
+    assert values["worst_lv_mv"] == pytest.approx(worst_lv, abs=0.01)
+    assert values["worst_mv"] == pytest.approx(worst, abs=0.01)
+    assert values["worst_latch"] == latch
+    assert (values["worst_one_state"], values["worst_zero_state"]) == (1, 4)
+
+
+@pytest.mark.parametrize("ry, ryn", [(997, 1000), (1000, 997)])
+def test_swing_floor_just_missed_by_the_lv_latch(tmp_path, ry, ryn):
+    values = on_ideal_cells(tmp_path, lv_ry=ry, lv_ryn=ryn, lv_isample=300e-6, lv_ihold=310e-6)
+
+    assert values["worst_st_mv"] == pytest.approx(400, abs=0.01)
+    assert values["worst_mv"] == pytest.approx(299.1, abs=0.01)
+    assert values["worst_latch"] == 2
+    assert values["worst_output"] == (1 if ry < ryn else 2)
+    assert not meets("swing_floor", values["worst_mv"])
+
+
+def test_swing_floor_just_met_by_the_lv_latch(tmp_path):
+    values = on_ideal_cells(tmp_path, lv_isample=301e-6, lv_ihold=310e-6)
+
+    assert values["worst_mv"] == pytest.approx(301, abs=0.01)
+    assert meets("swing_floor", values["worst_mv"])
+
+
+def test_lv_clock_and_data_levels(tmp_path):
+    values = on_ideal_cells(tmp_path)
+
+    assert values["ck_high_drop_lvq3_mv"] == pytest.approx(35, abs=0.01)
+    assert values["ck_n_high_drop_lvq3_mv"] == pytest.approx(35, abs=0.01)
+    assert values["ck_high_drop_lvvdd_mv"] == pytest.approx(0, abs=0.01)
+    assert values["ck_n_high_drop_lvvdd_mv"] == pytest.approx(0, abs=0.01)
+    for latch in ("lvq3", "lvvdd"):
+        assert values[f"ck_low_drop_{latch}_mv"] == pytest.approx(365, abs=0.01)
+        assert values[f"ck_n_low_drop_{latch}_mv"] == pytest.approx(365, abs=0.01)
+    text = (ROOT / "benches" / "swing.sp").read_text()
+    for latch in ("lvq3", "lvvdd"):
+        assert re.search(rf"(?m)^vd_{latch} d_{latch} 0 pwl\(0 {{vdd}} 4n {{vdd}} 4.02n {{vdd-0.365}} ", text)
+
+
+@pytest.mark.parametrize("latch", ["lvq3", "lvvdd"])
+def test_lv_hold_with_d_equal_fails(tmp_path, latch):
+    # D changes only when t0 starts, as in the planted fault of ubx_lat_st
+    change = [(rf"^vd_{latch} .*$", f"vd_{latch} d_{latch} 0 pwl(0 {{vdd}} 6n {{vdd}} 6.02n {{vdd-0.365}})"),
+              (rf"^vd_n_{latch} .*$", f"vd_n_{latch} d_n_{latch} 0 pwl(0 {{vdd-0.365}} 6n {{vdd-0.365}} 6.02n {{vdd}})")]
+    values = on_ideal_cells(tmp_path, change=change)
+
+    assert values[f"hold_opposite_ok_{latch}"] == 0
+    assert values[f"worst_{latch}_mv"] == 0
+    assert values["worst_st_mv"] == pytest.approx(400, abs=0.01)
+    assert values["worst_mv"] == 0
+
+
+def test_lv_latch_that_loses_its_state_fails(tmp_path):
+    values = on_ideal_cells(tmp_path, lv_ihold=0, lv_ileak=500e-6)
+
+    assert values["hold_opposite_ok_lvq3"] == 0
+    assert values["hold_opposite_ok_lvvdd"] == 0
+    assert values["worst_lv_mv"] == 0
+    assert values["worst_mv"] == 0
+
+
+# N_EFF
+def levels(supply, low_q, high_q, low_q_n, high_q_n):
+    return {"q_h0o": supply - low_q, "q_h1o": supply - high_q, "q_n_h1o": supply - low_q_n, "q_n_h0o": supply - high_q_n}
+
+
+def test_neff_from_the_drops():
+    assert neff.neff(0.4, 0.04, "case") == pytest.approx(9)
+    assert neff.form_swing(0.4, 9) == pytest.approx(0.36)
+
+
+@pytest.mark.parametrize("low, high", [(0.4, 0.0), (0.4, -0.001), (0.1, 0.1), (0.1, 0.2)])
+def test_drops_that_give_no_neff_fail(low, high):
+    with pytest.raises(neff.NeffError, match="no N_eff"):
+        neff.neff(low, high, "case")
+
+
+@pytest.mark.parametrize("high_q, high_q_n, output", [(0.041, 0.040, "Q"), (0.040, 0.041, "Q_N")])
+def test_least_neff_of_the_two_outputs_either_way(high_q, high_q_n, output):
+    found, which = neff.least_neff(levels(1.2, 0.4, high_q, 0.4, high_q_n), 1.2, "case")
+
+    assert (found, which) == (pytest.approx(0.4 / 0.041 - 1), output)
+
+
+@pytest.mark.parametrize("error, passes", [(0.045, True), (0.055, False), (-0.045, True), (-0.055, False)])
+def test_hand_form_just_past_its_tolerance(error, passes):
+    swing = neff.form_swing(0.4, 2) * (1 + error)
+
+    assert (neff.form_error(swing, 0.4, 2) <= neff.FORM_TOLERANCE) == passes
+
+
+def library_values(**changes):
+    values = {"supply_v": 1.2, "states_ok_lvq3": 1, "hold_opposite_ok_lvq3": 1} | {
+        f"{name}_lvq3": value for name, value in levels(1.2, 0.42, 0.046, 0.42, 0.045).items()}
+    return values | changes
+
+
+def test_library_neff_from_the_swing_bench():
+    assert neff.library_neff(library_values()) == (pytest.approx(0.42 / 0.046 - 1), "Q")
+    assert set(neff.library_names()) <= set(library_values())
+
+
+@pytest.mark.parametrize("flag", ["states_ok_lvq3", "hold_opposite_ok_lvq3"])
+def test_library_cell_that_lost_its_state_fails(flag):
+    with pytest.raises(neff.NeffError, match="lost its state"):
+        neff.library_neff(library_values(**{flag: 0}))
+
+
+def test_sweep_netlists_scale_the_sampling_shunt_alone():
+    library = (ROOT / "cells" / "ubx_lat_lv.spice").read_text()
+    for n in (1, 4, 8, 16):
+        text = neff.sweep_cell(n)
+        assert re.search(rf"(?m)^\.subckt ubx_lat_lv_n{n} ", text) and re.search(rf"(?m)^\.ends ubx_lat_lv_n{n}$", text)
+        assert re.search(rf"(?m)^XSS VDD CK_N CS_S VSS sg13_lv_nmos w={4 * n}u l=0.13u ng={n}$", text)
+        changed = [line for line in text.splitlines() if line not in library.splitlines()]
+        assert [line.split()[0] for line in changed] == [".subckt", "XSS", ".ends"][:len(changed)] or n == 16
+    assert "w=32u l=0.13u ng=8" in neff.sweep_cell(2)
+
+
+@pytest.mark.parametrize("case, message", [("lat_lv_no_shunt.spice", "has no XSS"),
+                                           ("lat_lv_garbled_shunt.spice", "cannot read the size"),
+                                           ("no_latch.spice", "no .subckt ubx_lat_lv")])
+def test_broken_sweep_netlists_fail(case, message):
+    with pytest.raises(neff.NeffError, match=re.escape(message)):
+        neff.sweep_cell(4, library=CASES / case)
+
+
+def test_first_build_at_another_n_fails():
+    with pytest.raises(neff.NeffError, match="not 2"):
+        neff.sweep_cell(2, first_build=ROOT / "cells" / "ubx_lat_lv.spice")
+
+
+def test_missing_first_build_fails():
+    with pytest.raises(OSError):
+        neff.sweep_cell(2, first_build=CASES / "absent.spice")
+
+
+def sweep_values(lost=()):
+    values = {"data_h1o": -0.365, "data_h0o": 0.365}
+    for n in neff.POINTS:
+        for state in neff.STATES:
+            values[f"stored_{state}_n{n}"] = neff.STORED_SIGN[state] * (-0.1 if n in lost else 0.3)
+        values |= {f"{name}_n{n}": value for name, value in levels(1.2, 0.42, 0.42 / (n + 1), 0.42, 0.42 / (n + 1)).items()}
+    return values
+
+
+def test_lost_sweep_point_is_printed_and_left_out(monkeypatch, tmp_path):
+    monkeypatch.setattr(runner, "run", lambda *arguments, **keywords: sweep_values(lost=(1,)))
+    points = neff.sweep(["* no header"], 1.2, tmp_path)
+    lines = neff.report((8.6, "Q"), points)
+
+    assert points[1] is None
+    assert [n for n, figures in points.items() if figures] == [2, 4, 8, 16]
+    assert points[8]["neff"] == pytest.approx(8)
+    assert "neff_n1: lost, the latch does not keep its state, so it is left out" in lines
+    assert not any(line.startswith("neff_n1 =") for line in lines)
+    assert "neff_n16 = 16.0000" in lines and "neff_per_n_n16 = 1.0000" in lines
+
+
+def test_lost_library_n_in_the_sweep_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(runner, "run", lambda *arguments, **keywords: sweep_values(lost=(1, 16)))
+    with pytest.raises(neff.NeffError, match="N = 16 lost its state"):
+        neff.sweep(["* no header"], 1.2, tmp_path)
+
+
+def test_sweep_with_d_equal_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(runner, "run", lambda *arguments, **keywords: sweep_values() | {"data_h1o": 0.365})
+    with pytest.raises(neff.NeffError, match="not opposite"):
+        neff.sweep(["* no header"], 1.2, tmp_path)
+
+
+def test_sweep_takes_the_swing_benchs_lv_sources():
+    lines = neff.lv_circuit()
+
+    assert any(line.startswith("vck_lvq3 ck_lvq3 0 pwl(0 {vdd-0.035} ") for line in lines)
+    assert not any(line.split()[-1] == "ubx_lat_lv" for line in lines)
+
+
+def test_sweep_refuses_a_bench_without_its_lv_passes(tmp_path):
+    bench = tmp_path / "swing.sp"
+    bench.write_text((ROOT / "benches" / "swing.sp").read_text().partition("\n.endc\n")[0] + "\n.endc\n.end\n")
+    with pytest.raises(neff.NeffError, match="no clock source vck_lvq3"):
+        neff.lv_circuit(bench)
+
+
+SIGNOFF_NAMES = ("SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_RES", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+
+
+def corner_environment(monkeypatch, folder, corner="typ_1p20V_25C"):
+    mos, res, vdd, temp = CORNERS[corner]
+    for name, value in zip(SIGNOFF_NAMES, (folder, mos.removeprefix("mos_"), res.removeprefix("res_"), temp, vdd)):
+        monkeypatch.setenv(name, str(value))
+
+
+@pytest.mark.parametrize("argv, unset, message", [(["extra"], (), "usage"), ([], ("SIGNOFF_DIR", "SIGNOFF_VDD"),
+                                                   "SIGNOFF_DIR, SIGNOFF_VDD not set"), ([], (), "run.log")])
+def test_neff_command_refuses_bad_calls(monkeypatch, capsys, tmp_path, argv, unset, message):
+    corner_environment(monkeypatch, tmp_path / "absent")
+    for name in unset:
+        monkeypatch.delenv(name)
+
+    assert guarded("benches.neff", neff.main, argv) == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert len(lines) == 1 and message in lines[0]
+
+
+def test_neff_command_refuses_a_garbled_run_log(monkeypatch, capsys, tmp_path):
+    corner_environment(monkeypatch, tmp_path)
+    text = "\n".join(f"{name} = {value}" for name, value in library_values().items())
+    (tmp_path / "run.log").write_text(text.replace("q_h1o_lvq3 = ", "q_h1o_lvq3 = garbled"))
+
+    assert guarded("benches.neff", neff.main, []) == 2
+    assert "q_h1o_lvq3" in capsys.readouterr().err
+
+
+# N_EFF ON THE SCHEMATIC
+def test_hand_form_at_n2_with_the_clock_high_at_vdd(tmp_path):
+    # L*N/(1+N) with L measured in the same run, at N = 2 where the shunt's gate sits at the pair's high level
+    vdd = CORNERS["typ_1p20V_25C"][2]
+    header = corner_head("typ_1p20V_25C") + [f".param vdd={vdd}"]
+    figures = neff.sweep(header, vdd, tmp_path, points=(2,), tag="lvvdd")[2]
+    swing, low = figures["swing"], figures["low"]
+
+    assert neff.form_error(swing, low, 2) <= neff.FORM_TOLERANCE
+    # the differential form (also IB in place of IB/2), 1/(1+N) for N/(1+N), and a run held with D equal
+    for wrong in (2 * neff.form_swing(low, 2), low / 3, low):
+        assert abs(wrong - swing) / swing > neff.FORM_TOLERANCE
+
+
+@pytest.fixture(scope="module", params=list(CORNERS))
+def schematic_neff(request, tmp_path_factory):
+    corner = request.param
+    folder = tmp_path_factory.mktemp(f"neff_{corner}")
+    head = corner_head(corner, *(ROOT / "cells" / f"{cell}.spice" for cell in ("ubx_lat_st", "ubx_bias", "ubx_lat_lv")))
+    deck = swing_deck(head, change=[(r"^\.param vdd=1\.2$", f".param vdd={CORNERS[corner][2]}")])
+    runner.run(deck, want=neff.library_names(), folder=folder)
+    (folder / "run.log").write_text((folder / "deck.out").read_text())
+    return corner, folder
+
+
+def test_post_prints_neff_of_the_library_cell_and_the_sweep(schematic_neff, monkeypatch, capsys):
+    corner, folder = schematic_neff
+    corner_environment(monkeypatch, folder, corner)
+
+    assert guarded("benches.neff", neff.main, []) == 0
+    output = capsys.readouterr().out
+    figures = runner.parse(output, want=["neff_lv", "neff_lv_per_n", "neff_n2", "neff_n4", "neff_n8", "neff_n16"])
+    assert "neff_n1: lost" in output
+    assert 0 < figures["neff_lv"] < neff.LIBRARY_N
+    assert figures["neff_n16"] == pytest.approx(figures["neff_lv"], rel=0.02)
+    assert figures["neff_n2"] < figures["neff_n4"] < figures["neff_n8"] < figures["neff_n16"]

@@ -376,7 +376,7 @@ Before ``ubx_lat_lv`` was designed, one reviewer with no part in it read the lat
      - high
      - The clock high "at the lowest high that a library output can have" has no fixed point once ``ubx_lat_lv`` counts: each step lowers its own output's high, and the room for levels falls from 282 to 118 mV.
      - CK and CK_N are declared at ``ubx_buf``'s and ``ubx_lat_st``'s output levels, vdd - 0.365 to vdd - 0.035; an output of ``ubx_lat_lv`` never clocks another one directly.
-     - ``levels`` of ``ubx_lat_lv``; the ``swing`` bench's part for this latch is pending (``review:lat_lv_clock_high``).
+     - ``levels`` of ``ubx_lat_lv``; the ``swing`` bench, which runs this latch with its clock high at vdd - 0.035 and at vdd.
    * - Y2
      - high
      - N = 2 with a 16 um hold pair loses its state at the slow corner with the clock high 35 mV under VDD, although its loop gain at balance is 2.31.
@@ -391,7 +391,7 @@ Before ``ubx_lat_lv`` was designed, one reviewer with no part in it read the lat
      - high
      - With the clock high at VDD the transparent low at the slow corner is 418 mV under VDD, lower than with the clock high 35 mV under, so a bench at the lowest clock high alone overstates the room for levels (330 against 243 mV in one sizing).
      - The swing bench runs the clock high both at the lowest declared high and at VDD.
-     - Not built; the ``swing`` bench's part for ``ubx_lat_lv``.
+     - The ``swing`` bench. On the extracted latch the worst swing is 378.0 mV (typ, clock high at vdd - 0.035) and 390.4 mV (slow).
    * - Y5
      - high
      - A hold shunt N times a hold device is 256 um at N = 16 and loads CK with 187 fF against 52 fF on CK_N, and the room for levels falls to 288 mV.
@@ -416,7 +416,7 @@ Before ``ubx_lat_lv`` was designed, one reviewer with no part in it read the lat
      - medium
      - The two-parameter refit of R*(IB/2)*N/(1+N) is ill-conditioned, and N = 1 and N = 2 lose their state at the declared clock levels.
      - N_eff = L/H - 1 from the low and high drops of the same hold-opposite run; a lost point is printed and left out, and a lost library N fails the sweep.
-     - Not built; ``swing_neff_lv``.
+     - ``swing_neff_lv`` (``benches/neff.py``): 8.57 (typ) and 8.83 (slow) on the extracted latch; the schematic sweep loses N = 1 and keeps N = 2 to 16.
    * - Y10
      - medium
      - With single-finger sampling devices and even-finger hold devices the six pair devices chain into one strip in no order, and two pair rows are refused.
@@ -426,7 +426,7 @@ Before ``ubx_lat_lv`` was designed, one reviewer with no part in it read the lat
      - low
      - A planted shunt ratio of 4 is caught by only 13 mV, and passes with the clock high at VDD.
      - The planted fault lowers the ratio to 3.
-     - Pending (``library:fault:shunt_ratio_low``) until the swing bench runs ``ubx_lat_lv``.
+     - The fault ``shunt_ratio_low``, caught by ``spec:swing_floor`` at 241 mV (slow) and 253 mV (typ).
    * - Y12
      - low
      - At the fast corner the highest low leaves only 21.8 mV of margin on the proposed vdd - 0.385 V.

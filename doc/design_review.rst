@@ -381,7 +381,7 @@ Before ``ubx_lat_lv`` was designed, one reviewer with no part in it read the lat
      - high
      - N = 2 with a 16 um hold pair loses its state at the slow corner with the clock high 35 mV under VDD, although its loop gain at balance is 2.31.
      - 32 um hold devices at N = 2; retention is judged by the worst-state bench at both corners with the tail 15 % low.
-     - The N = 2 case in ``tests/cases/lat_lv/`` takes 32 um hold devices; its drawn layout is clean in DRC and LVS and fails ``logic`` against the library's levels, the expected miss.
+     - The N = 2 case in ``tests/cases/lat_lv/`` takes 32 um hold devices; its drawn layout is clean in DRC and LVS, fails ``logic`` against the library's levels, and swings 213.3 mV (typ) and 208.3 mV (slow) in its worst state on the extracted cell (``signoff sim`` of the ``swing`` bench with this case in the library's place), the expected miss listed as ``case:lat_lv_n2``.
    * - Y3
      - medium
      - N = 2 cannot declare legal levels: its high sits 162 to 170 mV under VDD and its highest low 375 to 377 mV under, only 145 mV apart.

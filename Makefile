@@ -52,13 +52,16 @@ $(CDL): $(CELLS:%=cells/%.spice) ubrix/views/cdl.py ubrix/views/pins.py ubrix/ne
 	$(PYTHON) -m ubrix.views.cdl $@ $(CELLS)
 
 # MEASURED TABLES, FROM THE EXTRACTED NETLISTS AT BOTH CORNERS (a minute or so each on 8 cores)
-tables: build/tables/ubx_buf.md build/tables/ubx_lat_st.md
+tables: build/tables/ubx_buf.md build/tables/ubx_lat_st.md build/tables/ubx_lat_lv.md
 
 build/tables/ubx_lat_st.md: build/extracted/ubx_lat_st.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice ubrix/char/lat_table.py ubrix/char/buf_table.py ubrix/char/runner.py benches/clock_driver.sp $(wildcard benches/lat/*.sp) $(SETUP)
 	$(PYTHON) -m ubrix.char.lat_table build/extracted/ubx_lat_st.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice $@
 
 build/tables/ubx_buf.md: build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice ubrix/char/buf_table.py ubrix/char/runner.py $(wildcard benches/buf/*.sp) $(SETUP)
 	$(PYTHON) -m ubrix.char.buf_table build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice $@
+
+build/tables/ubx_lat_lv.md: build/extracted/ubx_lat_lv.spice build/extracted/ubx_lat_st.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice ubrix/char/lat_table.py ubrix/char/buf_table.py ubrix/char/runner.py benches/clock_driver.sp $(wildcard benches/lat/*.sp) $(SETUP)
+	$(PYTHON) -m ubrix.char.lat_table build/extracted/ubx_lat_lv.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice $@ build/extracted/ubx_lat_st.spice
 
 # COMMITTED VIEWS
 views: all

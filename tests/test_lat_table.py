@@ -1,5 +1,6 @@
 import re
 import shutil
+from dataclasses import replace
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,6 +15,7 @@ CASES = Path(__file__).parent / "cases" / "lat_table"
 BUF_CASES = Path(__file__).parent / "cases" / "buf_table"
 SCHEMATIC = tuple(ROOT / "cells" / f"{name}.spice" for name in ("ubx_lat_st", "ubx_buf", "ubx_bias"))
 MAGIC = (CASES / "magic_ubx_lat_st.spice", BUF_CASES / "magic_ubx_buf.spice", BUF_CASES / "magic_ubx_bias.spice")
+LV = (ROOT / "cells" / "ubx_lat_lv.spice", *MAGIC[1:])
 TYP, SLOW = lat_table.CORNERS
 VDD = 1.2
 GRID = {2: 420, 4: 330, 6: 250, 8: 180, 10: 40, 12: 38, 15: 25, 20: 13}
@@ -63,6 +65,11 @@ def magic():
     return lat_table.read_netlists(*MAGIC)
 
 
+@pytest.fixture(scope="module")
+def lv():
+    return lat_table.read_netlists(*LV)
+
+
 # NETLISTS
 
 def test_magic_netlist(magic):
@@ -83,7 +90,9 @@ def test_schematic_netlist():
 @pytest.mark.parametrize("lat, message", [
     ("wrong_ports.spice", "wrong_ports.spice: ubx_lat_st has ports D D_N CK Q Q_N VBN VDD VSS, not D D_N CK CK_N"),
     ("no_clock_gate.spice", "no_clock_gate.spice: no MOS of ubx_lat_st has its gate on CK$"),
-    ("other_name.spice", "other_name.spice: .subckt ubx_lat_lv where ubx_lat_st was expected"),
+    ("unknown_name.spice", "unknown_name.spice: .subckt ubx_lat_xx where ubx_lat_st or ubx_lat_lv was expected"),
+    ("lv_no_ck_n_gate.spice", "lv_no_ck_n_gate.spice: no MOS of ubx_lat_lv has its gate on CK_N$"),
+    ("no_subckt.spice", "no_subckt.spice: no .subckt of ubx_lat_st or ubx_lat_lv"),
     ("garbled_l.spice", "garbled_l.spice: XT has l=0.5x, not a SPICE number"),
     ("long_tail.spice", "tails and diode differ in length \\(0.5 um, 1 um\\)"),
     ("no_ends.spice", "no_ends.spice: .subckt ubx_lat_st has no .ends"),
@@ -101,7 +110,29 @@ def test_bad_netlist_fails_in_one_line(tmp_path, capsys, lat, message):
 def test_usage(capsys):
     code, line = fails([str(MAGIC[0]), str(MAGIC[1]), str(MAGIC[2])], capsys)
     assert code == 2
-    assert "usage: python -m ubrix.char.lat_table LAT.spice BUF.spice BIAS.spice TABLE.md" in line
+    assert "usage: python -m ubrix.char.lat_table LAT.spice BUF.spice BIAS.spice TABLE.md [LAT_ST.spice]" in line
+
+
+def test_lv_netlist(lv):
+    lat, buf, bias = lv
+    assert lat_table.latch(lv).name == "ubx_lat_lv"
+    assert lat_table.buf_table.mirror_ratio(lat, bias) == pytest.approx(6)
+    assert [device.name for device in lat.gated("CK")] == ["XSH"]
+    assert [device.name for device in lat.gated("CK_N")] == ["XSS"]
+
+
+@pytest.mark.parametrize("lat, beside, message", [
+    (LV[0], None, "ubx_lat_lv needs it$"),
+    (MAGIC[0], MAGIC[0], "ubx_lat_st takes none$"),
+    (LV[0], CASES / "other_name.spice", "other_name.spice: .subckt ubx_lat_lv where ubx_lat_st was expected"),
+    (LV[0], CASES / "absent.spice", "no netlist at .*absent.spice"),
+])
+def test_latch_to_compare_with(tmp_path, capsys, lat, beside, message):
+    argv = [str(lat), str(MAGIC[1]), str(MAGIC[2]), str(tmp_path / "table.md")] + ([str(beside)] if beside else [])
+    code, line = fails(argv, capsys)
+    assert code == 2
+    assert re.search(message, line)
+    assert not (tmp_path / "table.md").exists()
 
 
 # STATES
@@ -374,6 +405,114 @@ def test_divider_deck_settles_before_it_measures(magic):
     assert "vs ck_in 0 sin({vdd-0.2} 0.2 8g)" in deck
 
 
+def test_lv_decks_clock_from_four_buffers(lv):
+    deck = lat_table.divider_deck(SLOW, lv, 1.5)
+    assert deck.startswith("* ubx_lat_lv divide-by-two at 1.5 GHz at slow_1p08V_125C\n")
+    assert "vs ck_in 0 sin({vdd-0.2} 0.2 1.5g)" in deck
+    assert "clock_driver" not in deck
+    assert [line.split()[0] for line in deck.splitlines() if line.startswith("xbuf")] == \
+        ["xbuf1", "xbuf2", "xbuf3", "xbuf4", "xbuf", "xbuf1", "xbuf2", "xbuf3", "xbuf4"]
+    assert "xl1 q2_n q2 ck ck_n q1 q1_n vbn vdut 0 ubx_lat_lv" in deck
+    assert "xnext q2 q2_n vbn vdd ckload" in deck
+    delay = lat_table.delay_deck(TYP, lv)
+    assert "xdut d d_n ck ck_n q q_n vbn vdut 0 ubx_lat_lv" in delay
+    assert "xload q q_n ck_n ck z z_n vbn vdd 0 ubx_lat_lv" in delay
+
+
+def test_st_decks_keep_their_driver(magic):
+    deck = lat_table.states_deck(TYP, magic)
+    assert deck.startswith("* ubx_lat_st states at typ_1p20V_25C\n")
+    assert f".include {lat_table.DRIVER}\n" in deck
+    assert "xdut d d_n ck ck_n q q_n vbn vdut 0 ubx_lat_st" in deck
+    assert "ubx_lat_lv" not in deck
+
+
+def test_lv_grid_starts_at_1_ghz(magic, lv):
+    assert lat_table.rates(magic) == lat_table.RATES_GHZ
+    assert lat_table.rates(lv) == (1, 1.5, 2, 3, 4, 6)
+    assert [key for key, *_ in lat_table.jobs(TYP, lv)][:5] == ["states", "delay", "div1", "div1.5", "div2"]
+
+
+# COMPARISON
+
+def lv_raw():
+    """Results of ubx_lat_lv at one corner with the runs of ubx_lat_st beside it."""
+    raw = raw_results({1: 440, 1.5: 430, 2: 420, 3: 400, 4: 330, 6: 250})
+    beside = raw_results()
+    raw["ubx_lat_st_states"], raw["ubx_lat_st_delay"] = beside["states"], beside["delay"]
+    return raw
+
+
+@pytest.mark.parametrize("swing, rate, crossing", [(301, 1.5, None), (299, 1, 1 + 140 / 141 * 0.5)])
+def test_lv_rate_just_past_the_floor_at_1_5_ghz(lv, swing, rate, crossing):
+    raw = lv_raw()
+    raw["div1.5"], raw["div2"] = divider_levels(swing, 1.5), divider_levels(150, 2, divided=False)
+    found = lat_table.figures(TYP, raw, lv)
+    assert found["rate"] == rate
+    if crossing:
+        assert found["rate_crossing"] == pytest.approx(crossing)
+    else:
+        assert found["rate_crossing"] is None
+        assert lat_table.crossing_text(None, found["divider"]) == "between 1.5 and 2 GHz (no division at 2 GHz)"
+    assert found["nominal_tail"] == pytest.approx(300e-6)
+
+
+def test_lv_missing_low_rate_fails(lv):
+    raw = lv_raw()
+    del raw["div1.5"]
+    with pytest.raises(lat_table.LatTableError, match="typ_1p20V_25C: no div1.5"):
+        lat_table.figures(TYP, raw, lv)
+
+
+def test_beside_figures(magic):
+    raw = lv_raw()
+    raw["ubx_lat_st_delay"].update(ckq_rise=60e-12, ckq_fall=70e-12)
+    found = lat_table.beside_figures(SLOW, raw, magic)
+    assert found["delays"]["ckq"] == pytest.approx(65e-12)
+    assert found["energy"] == pytest.approx(1.08 * 334e-6 * 65e-12)
+    assert found["clocked_energy"] == pytest.approx(1.08 * (334e-6 + 515e-6) * 65e-12)
+
+
+@pytest.mark.parametrize("run, message", [
+    ("ubx_lat_st_delay", "slow_1p08V_125C: no ubx_lat_st_delay"),
+    ("ubx_lat_st_states", "slow_1p08V_125C: no ubx_lat_st_states"),
+])
+def test_missing_beside_run_fails(magic, run, message):
+    raw = lv_raw()
+    del raw[run]
+    with pytest.raises(lat_table.LatTableError, match=message):
+        lat_table.beside_figures(SLOW, raw, magic)
+
+
+@pytest.mark.parametrize("run, name, message", [
+    ("ubx_lat_st_states", "supply3", "slow_1p08V_125C ubx_lat_st state bench: no supply3 in the results"),
+    ("ubx_lat_st_delay", "dq_rise", "slow_1p08V_125C ubx_lat_st delay bench: no dq_rise in the results"),
+])
+def test_missing_beside_result_fails(magic, run, name, message):
+    raw = lv_raw()
+    del raw[run][name]
+    with pytest.raises(lat_table.LatTableError, match=message):
+        lat_table.beside_figures(SLOW, raw, magic)
+
+
+def test_garbled_beside_state_fails(magic):
+    raw = lv_raw()
+    raw["ubx_lat_st_states"]["q_n2"] = VDD + 0.001  # hold, D opposite, Q high, overwritten
+    with pytest.raises(lat_table.LatTableError, match="ubx_lat_st state bench: state 'hold, D opposite, Q high'"):
+        lat_table.beside_figures(TYP, raw, magic)
+
+
+def corner_swing(swing):
+    return {"swing": swing}
+
+
+@pytest.mark.parametrize("typ, slow", [(0.380, 0.390), (0.390, 0.380), (0.420, 0.390)])
+def test_greatest_swing_difference_over_the_corners(typ, slow):
+    beside = {TYP.name: corner_swing(0.400), SLOW.name: corner_swing(0.400)}
+    results = {TYP.name: corner_swing(typ), SLOW.name: corner_swing(slow)}
+    assert lat_table.swing_difference(results, beside) == pytest.approx(0.05)
+
+
 # MEASUREMENTS
 
 @pytest.mark.parametrize("name, missing", [("delay_failed.out", "q_rise2"), ("delay_garbled.out", "dq_fall")])
@@ -452,7 +591,7 @@ def test_failed_measure_in_a_run_fails_in_one_line(tmp_path, monkeypatch, capsys
     monkeypatch.setattr(lat_table, "RATES_GHZ", (4,))
     code, line = fails([*map(str, SCHEMATIC), str(tmp_path / "table.md")], capsys)
     assert code == 2
-    assert re.search(f"{tmp_path}/runs/typ_1p20V_25C/delay/deck.sp: ngspice failed .*q_rise2", line)
+    assert re.search(f"{tmp_path}/runs/ubx_lat_st/typ_1p20V_25C/delay/deck.sp: ngspice failed .*q_rise2", line)
     assert not (tmp_path / "table.md").exists()
 
 
@@ -496,24 +635,26 @@ def second_ckq(folder):
 
 @pytest.fixture(scope="module")
 def second(tmp_path_factory):
-    """Table CK-to-Q and the second simulation's delays, for the Magic netlist at both corners."""
+    """Table CK-to-Q and the second simulation's delays, for the Magic ubx_lat_st and the ubx_lat_lv schematic
+    at both corners."""
     folder = tmp_path_factory.mktemp("second")
-    netlists = lat_table.read_netlists(*MAGIC)
-    body = (CASES / "ckq_second.sp").read_text()
+    latches = {"ubx_lat_st": lat_table.read_netlists(*MAGIC), "ubx_lat_lv": lat_table.read_netlists(*LV)}
+    body = lat_table.Deck((CASES / "ckq_second.sp").read_text())
 
-    def table(corner):
-        values = runner.run(lat_table.delay_deck(corner, netlists), want=lat_table.DELAY_WANT,
-                            folder=folder / corner.name / "delay")
+    def table(corner, name):
+        values = runner.run(lat_table.delay_deck(corner, latches[name]), want=lat_table.DELAY_WANT,
+                            folder=folder / name / corner.name / "delay")
         return lat_table.arcs(values, corner.name)
 
-    def simulation(corner):
-        run = folder / corner.name / "second"
-        runner.run(lat_table.header("CK-to-Q, second simulation", corner, netlists) + body, folder=run)
+    def simulation(corner, name):
+        run = folder / name / corner.name / "second"
+        runner.run(lat_table.header("CK-to-Q, second simulation", corner, latches[name])
+                   + body.substitute(cell=name), folder=run)
         return second_ckq(run)
 
     with ThreadPoolExecutor(max_workers=4) as pool:
-        futures = {(corner.name, kind): pool.submit(work, corner) for corner in lat_table.CORNERS
-                   for kind, work in (("table", table), ("second", simulation))}
+        futures = {(name, corner.name, kind): pool.submit(work, corner, name) for name in latches
+                   for corner in lat_table.CORNERS for kind, work in (("table", table), ("second", simulation))}
         return {key: future.result() for key, future in futures.items()}
 
 
@@ -523,8 +664,9 @@ def test_tolerance_just_past_each_limit():
 
 
 @pytest.mark.parametrize("corner", [TYP.name, SLOW.name])
-def test_ck_to_q_against_a_second_simulation(second, corner):
-    delays, found = second[corner, "table"], second[corner, "second"]
+@pytest.mark.parametrize("name", ["ubx_lat_st", "ubx_lat_lv"])
+def test_ck_to_q_against_a_second_simulation(second, name, corner):
+    delays, found = second[name, corner, "table"], second[name, corner, "second"]
     assert len(found["rise"]) == len(found["fall"]) == 2
     for edge in ("rise", "fall"):
         for reference in found[edge]:
@@ -561,3 +703,50 @@ def test_whole_run_on_a_short_grid(tmp_path, monkeypatch):
     assert lines[-1].startswith("This table was made by `python -m ubrix.char.lat_table cells/ubx_lat_st.spice "
                                 f"cells/ubx_buf.spice cells/ubx_bias.spice {output}` at commit `")
     assert any(line.startswith("| Highest divide-by-two rate keeping 300 mV | ") for line in lines)
+
+
+def test_lv_table_text(lv, magic):
+    raw = {corner.name: lv_raw() for corner in lat_table.CORNERS}
+    raw[SLOW.name]["delay"].update(ckq_rise=110e-12, ckq_fall=130e-12)
+    results = {corner.name: lat_table.figures(corner, raw[corner.name], lv) for corner in lat_table.CORNERS}
+    beside = {"netlists": magic, "figures": {corner.name: lat_table.beside_figures(corner, raw[corner.name], magic)
+                                             for corner in lat_table.CORNERS}}
+    text = lat_table.table(results, lv, "python -m ubrix.char.lat_table A B C D E", "abc1234", True, beside)
+    lines = text.splitlines()
+    assert lines[0].startswith("Generated by `python -m ubrix.char.lat_table` from `cells/ubx_lat_lv.spice`, ")
+    assert ", beside `tests/cases/lat_table/magic_ubx_lat_st.spice`." in lines[0]
+    rows = [line for line in lines if line.startswith("|")]
+    assert "| Clock buffer, four ubx_buf supply current, greatest state (uA) | 515.0 | 515.0 |" in rows
+    assert "| Divider swing at 1.5 GHz, least output and cycle (mV) | 430.0 | 430.0 |" in rows
+    assert "| Highest divide-by-two rate keeping 300 mV | 4 GHz | 4 GHz |" in rows
+    assert "## ubx_lat_lv beside ubx_lat_st" in lines
+    heading = "| Figure | ubx_lat_st, typ_1p20V_25C | ubx_lat_lv, typ_1p20V_25C | ubx_lat_st, slow_1p08V_125C | " \
+              "ubx_lat_lv, slow_1p08V_125C |"
+    start = lines.index(heading)
+    compared = [line for line in lines[start:] if line.startswith("|")]
+    assert all(line.count("|") == 6 for line in compared)
+    assert "| CK-to-Q tPD, mean of Q rising and falling (ps) | 77.0 | 77.0 | 77.0 | 120.0 |" in compared
+    # 1.08 V x 334 uA x 120 ps, and with the 515 uA of the clock path
+    assert "| Energy, VDD x IB x CK-to-Q tPD (fJ) | 30.9 | 30.9 | 27.8 | 43.3 |" in compared
+    energy = "| Energy with the clock path, VDD x (IB + clock path) x CK-to-Q tPD (fJ) | 78.4 | 78.4 | 70.6 | 110.0 |"
+    assert energy in compared
+    assert "differ by 0.0 % at most" in text
+    assert "| Least swing in the delay bench (mV) | 400.0 | 400.0 | 400.0 | 400.0 |" in compared
+    assert lines[-1] == ("This table was made by `python -m ubrix.char.lat_table A B C D E` at commit `abc1234` "
+                         "with local changes to cells, benches or ubrix.")
+
+
+def test_whole_lv_run_on_a_short_grid(tmp_path, monkeypatch):
+    monkeypatch.setattr(lat_table, "RUNS", tmp_path / "runs")
+    monkeypatch.setitem(lat_table.LATCHES, "ubx_lat_lv", replace(lat_table.LATCHES["ubx_lat_lv"], rates=(1.5,)))
+    monkeypatch.setattr(lat_table, "CORNERS", (TYP,))
+    output = tmp_path / "table.md"
+    argv = [str(ROOT / "cells" / "ubx_lat_lv.spice"), *map(str, SCHEMATIC[1:]), str(output), str(SCHEMATIC[0])]
+    lat_table.main(argv)
+    lines = output.read_text().splitlines()
+    assert lines[0].startswith("Generated by `python -m ubrix.char.lat_table` from `cells/ubx_lat_lv.spice`, "
+                               "`cells/ubx_buf.spice` and `cells/ubx_bias.spice`, beside `cells/ubx_lat_st.spice`.")
+    assert any(line.startswith("| Divider swing at 1.5 GHz, least output and cycle (mV) | ") for line in lines)
+    assert any(line.startswith("| Energy, VDD x IB x CK-to-Q tPD (fJ) | ") for line in lines)
+    assert sorted(path.name for path in (tmp_path / "runs" / "ubx_lat_lv" / TYP.name).iterdir()) == \
+        ["delay", "div1.5", "states", "ubx_lat_st_delay", "ubx_lat_st_states"]

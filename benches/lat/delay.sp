@@ -12,8 +12,8 @@ xshape d_in d_in_n d_sh d_sh_n vbn vdd 0 ubx_buf
 xdrive d_sh d_sh_n d d_n vbn vdd 0 ubx_buf
 
 * LATCH UNDER TEST, LOADED BY THE D INPUT OF A LATCH ON THE OPPOSITE CLOCK
-xdut d d_n ck ck_n q q_n vbn vdut 0 ubx_lat_st
-xload q q_n ck_n ck z z_n vbn vdd 0 ubx_lat_st
+xdut d d_n ck ck_n q q_n vbn vdut 0 %cell
+xload q q_n ck_n ck z z_n vbn vdd 0 %cell
 
 .control
 tran 2p 5.4n 0 2p

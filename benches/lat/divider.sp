@@ -4,8 +4,8 @@ vs_n ck_in_n 0 sin({vdd-0.2} -0.2 %frequency)
 xclock ck_in ck_in_n ck ck_n vbn vdd vclk ckgen
 
 * DIVIDE-BY-TWO, STARTED WITH Q1 AND Q2 HIGH
-xl1 q2_n q2 ck ck_n q1 q1_n vbn vdut 0 ubx_lat_st
-xl2 q1 q1_n ck_n ck q2 q2_n vbn vdut 0 ubx_lat_st
+xl1 q2_n q2 ck ck_n q1 q1_n vbn vdut 0 %cell
+xl2 q1 q1_n ck_n ck q2 q2_n vbn vdut 0 %cell
 .ic v(q1)={vdd} v(q1_n)={vdd-0.4} v(q2)={vdd} v(q2_n)={vdd-0.4}
 
 * LOAD ON THE OUTPUT PAIR

@@ -1,4 +1,4 @@
-* ubx_lat_st %bench at %corner
+* %cell %bench at %corner
 .lib cornerMOSlv.lib %mos
 .lib cornerRES.lib %res
 .temp %temp
@@ -6,7 +6,7 @@
 .include %lat
 .include %buf
 .include %bias
-.include %driver
+%driver
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}

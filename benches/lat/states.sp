@@ -8,7 +8,7 @@ vd_n d_n 0 pwl(0 {vdd-0.4} %t2 {vdd-0.4} %t2e {vdd} %t5 {vdd} %t5e {vdd-0.4})
 xclock ck_in ck_in_n ck ck_n vbn vdd vclk ckgen
 
 * LATCH UNDER TEST
-xdut d d_n ck ck_n q q_n vbn vdut 0 ubx_lat_st
+xdut d d_n ck ck_n q q_n vbn vdut 0 %cell
 
 .tran %step %stop 0 %step
 

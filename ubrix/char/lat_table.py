@@ -62,16 +62,25 @@ class Latch:
     driver: bool  # the clock path holds the level-shifting driver of DRIVER
     clock_source: str  # what the clock path's supply feeds, for the table
     beside: str = None  # latch whose delays and energy the table sets beside this one's
+    rates: tuple = None  # GHz, divider grid in place of RATES_GHZ
 
 
+# The extracted ubx_lat_lv keeps 300 mV in the divider only below 2 GHz and divides at no rate from 4 to 20 GHz,
+# so its grid starts at 1 GHz and ends at 6 GHz, which also keeps its run within three minutes.
 LATCHES = {
     "ubx_lat_st": Latch("ubx_lat_st", "clock.sp", True, "Clock driver"),
-    "ubx_lat_lv": Latch("ubx_lat_lv", "clock_lv.sp", False, "Clock buffer, four ubx_buf", "ubx_lat_st"),
+    "ubx_lat_lv": Latch("ubx_lat_lv", "clock_lv.sp", False, "Clock buffer, four ubx_buf", "ubx_lat_st",
+                        (1, 1.5, 2, 3, 4, 6)),
 }
 
 
 def latch(netlists):
     return LATCHES[netlists[0].name.lower()]
+
+
+def rates(netlists):
+    """Divider rates of the latch under test, in GHz, ascending."""
+    return tuple(sorted(latch(netlists).rates or RATES_GHZ))
 
 
 # NETLISTS
@@ -320,7 +329,8 @@ def jobs(corner, netlists):
     """(key, deck, wanted names, names that may fail) of every run at one corner."""
     found = [("states", states_deck(corner, netlists), STATES_WANT, ()),
              ("delay", delay_deck(corner, netlists), DELAY_WANT, ())]
-    found += [(f"div{rate}", divider_deck(corner, netlists, rate), DIVIDER_WANT, CROSSINGS) for rate in RATES_GHZ]
+    found += [(f"div{rate}", divider_deck(corner, netlists, rate), DIVIDER_WANT, CROSSINGS)
+              for rate in rates(netlists)]
     return found
 
 
@@ -397,11 +407,12 @@ def beside_figures(corner, raw, netlists):
 
 def figures(corner, raw, netlists):
     """Table figures of one corner from its raw results."""
-    runs = {key: need(raw, key, corner.name) for key in ["states", "delay"] + [f"div{rate}" for rate in RATES_GHZ]}
+    keys = ["states", "delay"] + [f"div{rate}" for rate in rates(netlists)]
+    runs = {key: need(raw, key, corner.name) for key in keys}
     found = latch_figures(corner, runs["states"], runs["delay"], netlists)
 
     divider = {}
-    for rate in RATES_GHZ:
+    for rate in rates(netlists):
         period, start = divider_window(rate)
         where = f"{corner.name} divider at {rate} GHz"
         divider[rate] = (cycle_swing(runs[f"div{rate}"], where), divides(runs[f"div{rate}"], period, start))
@@ -464,7 +475,8 @@ def rows(results, cell=LATCHES["ubx_lat_st"]):
             lambda f: crossing_text(f["rate_crossing"], f["divider"])),
     ]
     found += [row(f"Divider swing at {rate} GHz, least output and cycle (mV)",
-                  lambda f, r=rate: divider_text(*f["divider"][r])) for rate in RATES_GHZ]
+                  lambda f, r=rate: divider_text(*f["divider"][r]))
+              for rate in sorted(results[CORNERS[0].name]["divider"])]
     found += [
         row("Energy, VDD x latch supply current (greatest state) x CK-to-Q tPD (fJ)",
             lambda f: f"{1e15 * f['energy']:.1f}"),
@@ -498,10 +510,9 @@ def beside_rows(results, beside):
 
 
 def swing_difference(results, beside):
-    """Greatest difference over the corners between the delay benches' least swings, as a fraction of the
+    """Greatest difference over the corners between the state benches' least swings, as a fraction of the
     beside latch's."""
-    return max(abs(results[corner.name]["delays"]["swing"] / beside[corner.name]["delays"]["swing"] - 1)
-               for corner in CORNERS)
+    return max(abs(results[corner.name]["swing"] / beside[corner.name]["swing"] - 1) for corner in CORNERS)
 
 
 def notes_st():
@@ -552,10 +563,12 @@ def notes_lv():
         "",
         "The divider is two latches, the second one's Q crossed to the first one's D. Its clock path takes a "
         "differential sine of 200 mV single-ended amplitude about vdd - 0.2 V, and its output pair is loaded by "
-        "the clock input of a second divider of the same kind, which is four more ubx_buf. The divider starts "
+        "the clock input of a second divider of the same kind through one ubx_buf, which drives that divider's four "
+        "ubx_buf, because an output of ubx_lat_lv does not drive a clock path directly (Y1). The divider starts "
         "with both latches' Q high. A rate passes when both output pairs cross once in every clock period and "
         f"every output keeps {FLOOR_MV:.0f} mV in each of the {MEASURED_CYCLES} output cycles after "
-        f"{SETTLE_PERIODS} clock periods of settling, so a divider left near its symmetric state fails.",
+        f"{SETTLE_PERIODS} clock periods of settling, so a divider left near its symmetric state fails. The grid "
+        "runs from 1 to 6 GHz, lower than that of ubx_lat_st, because this latch divides far more slowly.",
     ]
 
 
@@ -570,9 +583,10 @@ def beside_section(results, beside, netlists):
         f"Both latches ran the same state and delay benches with the same ubx_buf and ubx_bias netlists, "
         f"{names[0]} from `{shown(beside_lat.path)}` with its own clock path (a ubx_buf and the level-shifting "
         f"driver) and {names[1]} from `{shown(lat.path)}` with the four ubx_buf. Both are sized for about 400 mV "
-        f"of single-ended swing, and their least swings in the delay bench differ by "
+        f"of single-ended swing, and their least swings over the six states of the state bench differ by "
         f"{100 * swing_difference(results, figures):.1f} % at most, so the delays are compared at equal swing "
-        "to that accuracy. IB is the latch's own supply current. The clock path's current is measured in the "
+        "to that accuracy. The delay bench samples Q at fixed times before each edge, so a slower latch shows "
+        "less swing there. IB is the latch's own supply current. The clock path's current is measured in the "
         f"state bench, where the clock path drives one latch. For {names[0]} it is the driver's current alone, "
         "because its ubx_buf only stands in for the data-level clock that feeds the driver.",
         "",

@@ -41,7 +41,7 @@ The first `make` installs the packages into `.venv` (about a minute) and lists t
 |---|---|---|---|
 | `ubx_bias` | VBN from IREF | layout, LEF, CDL, Verilog (black box), the `bias` bench | the routed test row |
 | `ubx_buf` | Y = A | layout, LEF, CDL, Verilog (function only), measured table `doc/tables/ubx_buf.md` | Liberty, arcs, the routed test row |
-| `ubx_lat_lv` | Q = D while CK is high, at N = 16 | layout, LEF, CDL, Verilog (function only), planted faults | the swing bench, the N refit, the measured table, Liberty, arcs, the routed test row |
+| `ubx_lat_lv` | Q = D while CK is high, at N = 16 | layout, LEF, CDL, Verilog (function only), its part of the `swing` bench and the N refit, measured table `doc/tables/ubx_lat_lv.md` | Liberty, arcs, the routed test row, a stronger clock buffer |
 | `ubx_lat_st` | Q = D while CK is high | layout, LEF, CDL, Verilog (function only), the `swing` and `headroom` benches, measured table `doc/tables/ubx_lat_st.md` | Liberty, arcs, the routed test row, a library cell for its clock driver |
 
 Every other cell, the prescaler, the test row, the Liberty and `specify` views, the other tables, the datasheets, ten of the twelve specification rows and the planted faults of the cells not yet drawn are open. The rows `bias_swing` and `swing_floor` (for `ubx_lat_st`, the only latch so far) pass, and so do two rows of our own: the swing over 30 mismatch samples (`bias_swing_mismatch`) and the disturbance of `VBN` while a neighbour toggles at 10 GHz (`vbn_disturbance`). The planted faults of both latches that are built are caught. The divider's rate falls far short of its rows; `doc/speed_attempts.md` records each attempt. `signoff/pending` gives every open item with its reason.

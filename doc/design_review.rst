@@ -304,17 +304,17 @@ Before ``ubx_lat_st`` was sized and drawn, one reviewer with no part in it read 
      - Covered by
    * - X1
      - high
-     - The plan shifts the whole clock down to give the tail headroom, but every 0.1 V of shift lowers the tail node further: at the slow corner shifts of 0, 0.1, 0.15, 0.2 and 0.25 V leave the tail -3, -28, -48, -72 and -99 mV from saturation. What a lower clock buys is a lower clock low, so the off clock device leaks 0.83 % instead of 3.44 % of the tail at 0.1 V.
+     - The architecture shifts the whole clock down to give the tail headroom, but every 0.1 V of shift lowers the tail node further: at the slow corner shifts of 0, 0.1, 0.15, 0.2 and 0.25 V leave the tail -3, -28, -48, -72 and -99 mV from saturation. What a lower clock buys is a lower clock low, so the off clock device leaks 0.83 % instead of 3.44 % of the tail at 0.1 V.
      - The clock swings 0.58 V from a level-shifting driver, high about 0.07 V under VDD and low about 0.65 V under it: the tail keeps +169 mV (typ) and -10 mV (slow), the off device leaks 0.02 %, and the latch holds 401.8 mV with D opposite at the slow corner (schematic). The architecture's text on the shift is left as it stands, since it is not ours to edit; this row records the change.
      - ``levels`` of CK and CK_N in ``signoff/ubrix.toml``; the ``swing`` bench; ``doc/tables/ubx_lat_st.md``.
    * - X2
      - high
-     - The plan's 6 GHz (typ) and 4 GHz (slow) for a divide-by-two held only with an ideal clock and a ``ubx_buf`` as the load. With a sine through ``ubx_buf`` and a second divider as the load it kept 300 mV only to 4.52 and 3.38 GHz, because ``ubx_buf`` brings only 261 mV of clock at 6 GHz.
+     - The architecture's 6 GHz (typ) and 4 GHz (slow) for a divide-by-two held only with an ideal clock and a ``ubx_buf`` as the load. With a sine through ``ubx_buf`` and a second divider as the load it kept 300 mV only to 4.52 and 3.38 GHz, because ``ubx_buf`` brings only 261 mV of clock at 6 GHz.
      - The clock driver's input pair is 6 um, which gives 5.54 and 4.29 GHz in schematic; the extracted divider is compared with those figures, and each figure is an attempt at the ``div2_fmax`` rows.
      - ``doc/tables/ubx_lat_st.md``; the attempt records of ``div2_fmax_typ`` and ``div2_fmax_slow`` (pending).
    * - X3
      - medium
-     - The plan's point takes 1.228 mA at the typical corner with its driver, over the 1.2 mA it set for a divider, and the prescaler budget counts no clock drivers, which bring it to about 3.0 mA against the 3.0 mA row.
+     - The architecture's point takes 1.228 mA at the typical corner with its driver, over the 1.2 mA it set for a divider, and the prescaler budget counts no clock drivers, which bring it to about 3.0 mA against the 3.0 mA row.
      - The chosen point takes 1.166 mA (typ) and 1.047 mA (slow) with its driver. The budget is the prescaler's to rewrite, with the second divider's driver at half current.
      - ``prescaler_current`` (pending).
    * - X4

@@ -47,7 +47,7 @@ def read_plan(path):
 
 
 def check_plan(plan, subckt):
-    """Every device of the schematic in exactly one row of the plan."""
+    """Every device of the schematic in exactly one row of its layout plan."""
     where = plan.get("path", "the layout plan")
     listed = [name for row in plan["rows"] for name in row if name != BREAK]
     for name in dict.fromkeys(listed):

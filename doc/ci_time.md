@@ -1,20 +1,28 @@
 # CI time
 
-CI must end within 60 minutes on a two-core machine. The figures below come from `.ci/run` on a clean clone of commit ee2e4ff with an empty HOME and `CI=true` on 2026-12-20, on an 8-core machine (run C). The two-core figures are those of commit 08d7509 (run B, `taskset -c 0,1`, with one cell fewer and no latch benches), scaled where noted; a two-core run of the three-cell library was not made.
+CI must end within 60 minutes on a two-core machine. The figures below come from two runs of commit 0756330 on 2026-12-20, on an 8-core machine:
 
-| Step | Run C, 8 cores | Two cores |
+- run C: `.ci/run` on a clean clone with an empty HOME and `CI=true`, all 8 cores;
+- run D: `make` and `make test` in the same clone after `rm -rf build`, pinned to two cores with `taskset -c 0,1`. Other work ran on the machine's other cores for part of it, so its figures may read a little high.
+
+The install step was not repeated on two cores, because it is dominated by downloads.
+
+| Step | Run C, 8 cores | Run D, 2 cores |
 |---|---|---|
-| Install (apt, venv, pinned packages) | 65 s | not run; dominated by downloads |
-| `make`: layout, LEF and CDL of three cells, `signoff extract` | 8 s | about the same |
-| `make`: measured table of `ubx_buf` (22 ngspice runs, 4 workers) | 59 s | 122 s in run B |
-| `make`: measured table of `ubx_lat_st` (20 ngspice runs, 4 workers) | 67 s | about 150 s, estimated from the same ratio |
-| `make` in all | 134 s | about 280 s, estimated |
-| Unit tests (687) | 125 s | 51 s for 532 tests in run B; the latch bench and table tests simulate, so about 160 s is expected |
-| `signoff run`: drc | 15 s | 20 s in run B (two cells) |
-| `signoff run`: abutment, logic | 22 s, 23 s | 35 s, 36 s in run B (two cells) |
-| `signoff run`: spec (`bias` with 30 mismatch samples, `vbn_disturb`, `swing`, `headroom`) | 47 s | about 100 s, estimated |
-| `signoff run`: faults (two planted faults, each a copy with its build) | 23 s | not measured |
-| `make test` in all | 197 s | about 330 s, estimated |
-| Whole run | 396 s | about 11 minutes, estimated |
+| Install (apt, venv, pinned packages) | 65 s | not run |
+| `make`: layout, LEF, CDL and `signoff extract` of four cells | about 10 s | about 15 s |
+| `make`: measured table of `ubx_buf` (22 ngspice runs, 4 workers) | | 130 s |
+| `make`: measured table of `ubx_lat_st` (20 runs) | | 133 s |
+| `make`: measured table of `ubx_lat_lv` (20 runs and the comparison with `ubx_lat_st`) | | 221 s |
+| `make` in all | 242 s | 498 s |
+| Unit tests (769) | 215 s | 230 s |
+| `signoff run`: drc | 14 s | 28 s |
+| `signoff run`: abutment | 33 s | 74 s |
+| `signoff run`: logic | 22 s | 101 s |
+| `signoff run`: spec (`bias` with 30 mismatch samples, `vbn_disturb`, `swing` with the N refit, `headroom`) | 59 s | 121 s |
+| `signoff run`: faults (five planted faults, each a copy with its build) | 77 s | 170 s |
+| `signoff run`: lvs, pex, lef, original, rebuilt, lock | 2 s each or less | 3 s each or less |
+| `make test` in all | 353 s | 523 s |
+| Whole run | 660 s | about 18 minutes with the install |
 
-`signoff` runs its checks in parallel, so the per-check times overlap. On two cores the run should take about a fifth of the 60-minute budget. The second latch, the dividers, the prescaler benches and their faults will dominate later runs and must be timed again, on two cores, when they are added.
+`signoff` runs its checks in parallel, so the per-check times overlap. On two cores the run takes under a third of the 60-minute budget. The dividers, the prescaler benches and their faults will dominate later runs and must be timed again, on two cores, when they are added.

@@ -5,7 +5,7 @@ PYTHON3 ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
-CELLS := ubx_bias ubx_buf ubx_lat_st ubx_lat_lv
+CELLS := ubx_bias ubx_buf ubx_lat_st ubx_lat_lv ubx_cml2cmos ubx_cmos2cml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/ubrix_site.lef
@@ -39,7 +39,8 @@ gds: $(GDS)
 lef: $(LEF)
 cdl: $(CDL)
 
-build/gds/%.gds: cells/%.spice cells/%.toml $(LAYOUT_SRC) $(SETUP)
+# a cell with a CMOS part also reads its stored placement
+build/gds/%.gds: cells/%.spice cells/%.toml $(LAYOUT_SRC) $(wildcard cells/placement/*.txt) $(SETUP)
 	$(PYTHON) -m ubrix.layout.cell $*
 
 build/lef/%.lef: build/gds/%.gds cells/%.spice ubrix/layout/lef_writer.py ubrix/views/pins.py $(SETUP)
@@ -52,7 +53,7 @@ $(CDL): $(CELLS:%=cells/%.spice) ubrix/views/cdl.py ubrix/views/pins.py ubrix/ne
 	$(PYTHON) -m ubrix.views.cdl $@ $(CELLS)
 
 # MEASURED TABLES, FROM THE EXTRACTED NETLISTS AT BOTH CORNERS (a minute or so each on 8 cores)
-tables: build/tables/ubx_buf.md build/tables/ubx_lat_st.md build/tables/ubx_lat_lv.md
+tables: build/tables/ubx_buf.md build/tables/ubx_lat_st.md build/tables/ubx_lat_lv.md build/tables/ubx_cml2cmos.md build/tables/ubx_cmos2cml.md
 
 build/tables/ubx_lat_st.md: build/extracted/ubx_lat_st.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice ubrix/char/lat_table.py ubrix/char/buf_table.py ubrix/char/runner.py benches/clock_driver.sp $(wildcard benches/lat/*.sp) $(SETUP)
 	$(PYTHON) -m ubrix.char.lat_table build/extracted/ubx_lat_st.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice $@
@@ -62,6 +63,12 @@ build/tables/ubx_buf.md: build/extracted/ubx_buf.spice build/extracted/ubx_bias.
 
 build/tables/ubx_lat_lv.md: build/extracted/ubx_lat_lv.spice build/extracted/ubx_lat_st.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice ubrix/char/lat_table.py ubrix/char/buf_table.py ubrix/char/runner.py benches/clock_driver.sp $(wildcard benches/lat/*.sp) $(SETUP)
 	$(PYTHON) -m ubrix.char.lat_table build/extracted/ubx_lat_lv.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice $@ build/extracted/ubx_lat_st.spice
+
+build/tables/ubx_cml2cmos.md: build/extracted/ubx_cml2cmos.spice build/extracted/ubx_bias.spice ubrix/char/conv_table.py ubrix/char/buf_table.py ubrix/char/runner.py $(wildcard benches/conv/*.sp) $(SETUP)
+	$(PYTHON) -m ubrix.char.conv_table build/extracted/ubx_cml2cmos.spice build/extracted/ubx_bias.spice $@
+
+build/tables/ubx_cmos2cml.md: build/extracted/ubx_cmos2cml.spice build/extracted/ubx_bias.spice build/extracted/ubx_buf.spice ubrix/char/conv_table.py ubrix/char/buf_table.py ubrix/char/runner.py $(wildcard benches/conv/*.sp) $(SETUP)
+	$(PYTHON) -m ubrix.char.conv_table build/extracted/ubx_cmos2cml.spice build/extracted/ubx_bias.spice $@ build/extracted/ubx_buf.spice
 
 # COMMITTED VIEWS
 views: all

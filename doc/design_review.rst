@@ -46,7 +46,7 @@ Three reviewers read the architecture before any design work and ran short schem
      - high
      - A CML-level node never crosses an inverter's trip point, so a naive ``ubx_cml2cmos`` output stays low.
      - A differential stage with a current-mirror load, then two inverters, and a DC transfer bench with 150 mV of margin at both corners.
-     - Not built. ``ubx_cml2cmos`` carries the DC transfer bench and ``logic``.
+     - ``cells/ubx_cml2cmos.spice``; the DC decks ``benches/review/conv_cml2cmos_dc_typ.sp`` and ``_slow.sp``; the own row ``cml2cmos_trip_margin`` (at least 150 mV) of the ``cml2cmos`` bench on the extracted cell; ``logic`` on ``ubx_cml2cmos``.
    * - R7
      - high
      - A planted fault that edits a schematic crashes lclayout against a stale stored placement, and a crash is no catch.
@@ -186,7 +186,7 @@ The architecture changed to rppd loads and a plain tail mirror after ``ubx_buf``
      - high
      - ``ubx_cml2cmos`` at one unit gives 71.7 % duty at 2.5 GHz (typ) and 60.1 % at 1.5 GHz (slow).
      - Sized from a duty bench at both corners before layout, starting at four units.
-     - Not built. ``ubx_cml2cmos`` and the duty rows are pending.
+     - Four units hold it (review C1 to C3 below). The schematic duty decks ``benches/review/conv_cml2cmos_duty_*.sp`` and the own row ``cml2cmos_duty`` (45 to 55 %) of the ``cml2cmos`` bench on the extracted cell; the prescaler's duty rows are pending with the prescaler.
    * - V4
      - medium
      - ``ubx_lat_lv`` with N = 8 swings 342 to 360 mV in hold with D opposite over the corners, too little for levels with 30 mV of margin each side.
@@ -437,3 +437,57 @@ Before ``ubx_lat_lv`` was designed, one reviewer with no part in it read the lat
      - The case of the clock high below VDD (Q3) lives in this document, not in "Design review of the architecture", and the architecture's study and the latch's plan give different N ranges (1 to 8 against 1 to 16).
      - The refit runs N = 1, 2, 4, 8 and 16, and cites Q3 here.
      - Not built.
+
+Review of the converters
+------------------------
+
+Before ``ubx_cml2cmos`` and ``ubx_cmos2cml`` were sized and drawn, one reviewer with no part in them read the issue, the architecture's sections on signal levels, converters, layout and the block, the library as built, and rows R6, V3 and Q4, and ran about 150 short schematic ngspice runs with the kit's models at the typical, slow and fast corners, with VBN from an ideal source at the library's expression. Nothing was drawn or extracted for the review. Seven faults were found, C1 to C7. Both cells take the review's sizing: ``ubx_cml2cmos`` at four units with a 2 um pair, a 4 um PMOS mirror and inverters of 0.74/1.6 um and 1.48/2.24 um, and ``ubx_cmos2cml`` at two units with 1 um pair devices, 0.74/1.12 um inverters and 8.1 um rppd loads. The decks that settle the sizing are kept as ``benches/review/conv_*.sp`` and run by ``make review``.
+
+Checked and not faults: the one-unit and four-unit duty of V3 (79.0 and 60.4 %, 51.2 and 47.3 % with a different load), the arithmetic of Q4 (duty near 50 - skew/T), the trip point of an ``sg13g2_inv_1``-sized inverter (0.606 V typ, 0.545 V slow), and the 0.30 mA line of the budget (268 uA at 2.5 GHz, typ).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - medium
+     - In the block ``ubx_cml2cmos`` is driven by the second divider (about 3.5 kohm, low level near vdd - 0.75), not by ``ubx_lat_st``. With that source the duty moves from 48.41 to 46.77 % (slow, 1.5 GHz) and the skew doubles.
+     - The duty bench runs both sources: ``ubx_lat_st``'s levels behind 1.3 kohm, and the divider's behind 3.5 kohm.
+     - The ``cml2cmos`` bench. On the extracted cell the divider source gives 49.61 and 49.31 % (typ, 2.5 and 3.0 GHz) and 46.79 and 45.43 % (slow, 1.5 and 2.0 GHz), so ``cml2cmos_duty`` holds with 0.43 points to spare at the slow corner.
+   * - C2
+     - medium
+     - The issue's rates (2.5 GHz typ, 1.5 GHz slow) are a quarter of the specified fmax, but the first divider is sized to about 12 GHz (typ) and 8 GHz (slow), and Q4 takes the worst duty up to fmax.
+     - The bench adds 3.0 GHz (typ) and 2.0 GHz (slow).
+     - The ``cml2cmos`` bench, which picks the two rates of each corner from its supply.
+   * - C3
+     - medium
+     - At the fast corner (not yet a check corner) the same sizing gives 55.19 % at 2.5 GHz and 57.26 % at 3.5 GHz. Over corners, sources and rates the single-ended stage spans 46.8 to 57.3 %, more than the window.
+     - Run the fast corner through the converter bench when that corner is added, and draw the symmetric converter if it fails.
+     - Not built, since the specification has no fast corner yet; pending row ``review:cml2cmos_fast_duty``.
+   * - C4
+     - medium
+     - The TSEL ``ubx_cmos2cml`` drives the select pair of ``ubx_mux2``, a stacked lower pair, which may need the clock driver's levels rather than data levels. Not simulated.
+     - Size the TSEL instance's loads for the mux's select levels from the mux's hold bench.
+     - Not built; pending row ``review:cmos2cml_select_levels``.
+   * - C5
+     - low
+     - The architecture's cell table gives ``ubx_cmos2cml`` one unit, but one unit needs 8 kohm loads and keeps only 336 mV at 2.5 GHz (typ), 36 mV over the floor before extraction. Its 0.20 mA budget line for two converters holds only with TCK stopped (94 uA static, 124 uA at 2.5 GHz, typ).
+     - Two units. The architecture's table is not ours to edit; this row records the change.
+     - ``cells/ubx_cmos2cml.spice``; ``doc/tables/ubx_cmos2cml.md`` gives the supply at rest and at the divided rate.
+   * - C6
+     - low
+     - The rail-to-rail gates of the ``ubx_cmos2cml`` pair couple through their gate-drain capacitance, so Y and Y_N overshoot VDD by 42 to 51 mV at 2.5 GHz.
+     - ``levels`` come from the static states.
+     - ``levels`` of ``ubx_cmos2cml`` from the static levels of ``doc/tables/ubx_cmos2cml.md``.
+   * - C7
+     - low
+     - The architecture's slice table still gives 18 tracks (7.56 um) where the library uses 32 tracks (13.44 um).
+     - None here; the architecture is not ours to edit, and ``doc/slice.md`` gives the height and its reason.
+     - ``ubrix/template.py``.
+
+The review's DC figures of the supply current (197 uA typ, 159 uA slow) included the crowbar current of its trip-point inverter copy, which shared the converter's supply; the decks kept here give that copy its own supply and read 181.8 and 152.7 uA.

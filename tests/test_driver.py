@@ -59,9 +59,9 @@ def test_models_renamed_for_lclayout(pair):
     lines = driver.lclayout_netlist(pair).splitlines()
     devices = [line.split() for line in lines if line.startswith("M")]
     assert devices == [
-        ["MM1_0", "Y", "A", "VSS", "VSS", "nmos", "w=1u", "l=0.13u"],
-        ["MM1_1", "Y", "A", "VSS", "VSS", "nmos", "w=1u", "l=0.13u"],
-        ["MM2_0", "Y", "VBP", "VDD", "VDD", "pmos", "w=1u", "l=0.13u"],
+        ["MM1_0", "Y", "A", "VSS", "VSS", "nmos", "w=1000n", "l=130n"],
+        ["MM1_1", "Y", "A", "VSS", "VSS", "nmos", "w=1000n", "l=130n"],
+        ["MM2_0", "Y", "VBP", "VDD", "VDD", "pmos", "w=1000n", "l=130n"],
     ]
     assert "sg13_lv" not in "\n".join(lines)
     assert ".subckt ubx_pair A Y VBP VDD VSS" in lines
@@ -167,7 +167,61 @@ def test_long_gates_take_two_columns(tmp_path):
                        ".ends ubx_tail\n")
     subckt = driver.read_subckt(netlist)
     placement = driver.row_placement(subckt)
-    assert [column for column, _ in rows_of(placement)[0]] == [0, 2]
+    # the first column is one in, so that the long gate's Activ stays inside the cell
+    assert [column for column, _ in rows_of(placement)[0]] == [1, 3]
+    assert [column for column, _ in rows_of(placement)[1]] == [0]
+
+
+def test_first_column_follows_the_gate_length():
+    from ubrix.tech import sg13g2 as tech
+    assert driver.first_column(0.13, tech) == 0
+    assert driver.first_column(0.5, tech) == 1
+    # the column centre less half the Activ keeps half the Activ space from the side
+    for length in (0.13, 0.5, 1.0):
+        column = driver.first_column(length, tech)
+        left = (column + 1) * tech.unit_cell_width - driver.active_width(length, tech) / 2
+        assert left >= 105
+        assert column == 0 or column * tech.unit_cell_width - driver.active_width(length, tech) / 2 < 105
+
+
+def test_fingers_of_two_widths_get_their_own_diffusions(tmp_path):
+    netlist = tmp_path / "widths.spice"
+    netlist.write_text(".subckt ubx_widths A B Y VDD VSS\n"
+                       "XM1 Y A VDD VDD sg13_lv_pmos w=2u l=0.13u\n"
+                       "XM2 Y B VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+                       "XM3 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                       ".ends ubx_widths\n")
+    placement = driver.row_placement(driver.read_subckt(netlist))
+    columns = [column for column, _ in rows_of(placement)[1]]
+    assert columns[1] - columns[0] >= 2
+    # the narrower finger comes first, whichever order the schematic gives
+    assert [name for _, name in rows_of(placement)[1]] == ["M2_0", "M1_0"]
+
+
+def test_sizes_in_whole_nanometres(pair):
+    assert driver.format_nm(0.5) == "500n"
+    assert driver.format_nm(2.24) == "2240n"
+    with pytest.raises(driver.DriverError, match="0.5005 um is not a whole number of nm"):
+        driver.format_nm(0.5005)
+
+
+def test_size_that_lclayout_reads_short_fails(tmp_path):
+    # 190n reads as 189.99999 nm, which lclayout truncates to 189 nm
+    netlist = tmp_path / "short.spice"
+    netlist.write_text(".subckt ubx_short A Y VDD VSS\n"
+                       "XM1 Y A VSS VSS sg13_lv_nmos w=1u l=0.19u\n"
+                       "XM2 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+                       ".ends ubx_short\n")
+    subckt = driver.read_subckt(netlist)
+    path = driver.write_lclayout_netlist(subckt, tmp_path / "short.sp")
+    with pytest.raises(driver.DriverError, match="M1_0 l=0.19u as 189 nm"):
+        driver.check_sizes(subckt, path)
+
+
+def test_library_sizes_read_exactly(tmp_path):
+    for cell in ("ubx_cml2cmos", "ubx_cmos2cml"):
+        subckt = driver.read_subckt(Path(__file__).parents[1] / "cells" / f"{cell}.spice", cell)
+        driver.check_sizes(subckt, driver.write_lclayout_netlist(subckt, tmp_path / f"{cell}.sp"))
 
 
 def test_unrelated_chains_get_a_diffusion_break(tmp_path):

@@ -45,7 +45,10 @@ def test_values_equal_kit_table(tech, kit_rules):
     def nm(key):
         return round(kit_rules[key] * 1000)
 
-    assert tech.min_spacing[(l_metal1, l_metal1)] == nm("M1_b")
+    # each metal's space grows by the overhang of a Via1 pad beside a least-width wire
+    assert tech.min_spacing[(l_metal1, l_metal1)] == nm("M1_b") + (nm("V1_a") + 2 * nm("V1_c1") - nm("M1_a")) // 2
+    assert tech.min_spacing[(l_metal2, l_metal2)] == nm("Mn_b") + (nm("V1_a") + 2 * nm("Vn_c1") - nm("Mn_a")) // 2
+    assert (tech.M1_PAD_OVERHANG, tech.M2_PAD_OVERHANG) == (65, 45)
     assert tech.min_spacing[(l_poly, l_poly)] == nm("Gat_b")
     assert tech.minimum_width[l_metal2] == nm("Mn_a")
     assert tech.via_size[l_poly_contact] == nm("Cnt_a")
@@ -72,6 +75,14 @@ def test_slice_grid_is_on_the_kit_grid(tech, kit_rules):
                  "transistor_offset_y", "routing_grid_pitch_x", "routing_grid_pitch_y"):
         assert getattr(tech, name) % step == 0, name
     assert all(y % step == 0 for y in tech.grid_ys)
+
+
+def test_grid_holds_the_rails_but_not_their_neighbours(tech):
+    rails = [0, tech.unit_cell_height]
+    beside = [tech.routing_grid_pitch_y, tech.unit_cell_height - tech.routing_grid_pitch_y]
+    assert all(y in tech.grid_ys for y in rails)
+    assert not any(y in tech.grid_ys for y in beside)
+    assert len(tech.grid_ys) == template.TRACKS - 1
 
 
 def test_dbu_refuses_a_length_off_the_kit_grid(tech, kit_rules):

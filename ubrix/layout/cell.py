@@ -10,7 +10,7 @@ from ubrix.layout.finisher import Finisher
 from ubrix.layout.resistors import ResistorGrid, build_resistor_row, draw_resistor_row
 from ubrix.layout.rows import (Grid, LayoutError, Rect, build_row, choose_contacts, draw_row, gate_pad,
                                nm, strap_ends)
-from ubrix.netlist import read_subckt
+from ubrix.netlist import Subckt, read_subckt
 from ubrix.tech.rules import load_rules
 
 RAILS = ("VSS", "VDD")
@@ -63,9 +63,13 @@ def check_plan(plan, subckt):
 
 
 class CellLayout:
-    def __init__(self, name, schematic, plan, rules):
+    def __init__(self, name, schematic, plan, rules, leaving=(), part=None):
         self.name = name
-        self.subckt = read_subckt(schematic, name)
+        self.subckt = schematic if isinstance(schematic, Subckt) else read_subckt(schematic, name)
+        # nets that leave for a part drawn by another route, and may end on a bus above the top row
+        self.leaving = set(leaving)
+        # shapes and width of that part, placed to the right of the rows before the pins are drawn
+        self.part = part
         check_plan(plan, self.subckt)
         self.plan = plan
         self.grid = Grid(rules)
@@ -162,7 +166,7 @@ class CellLayout:
                                   "neighbours; this drawer joins nets only through the channel between two rows")
         top = self.rows[-1]
         for index, net in enumerate(top.diffusions):
-            if top.kind != "r" and top.straps[index] == "up" and net != "VDD":
+            if top.kind != "r" and top.straps[index] == "up" and net != "VDD" and net not in self.leaving:
                 raise LayoutError(f"{self.name}: {net} in the top row meets no row above it, "
                                   "and this drawer has no bus above the top row")
 
@@ -218,13 +222,16 @@ class CellLayout:
             else:
                 extents.append(row.extent(self.grid) + 2 * margin)
         self.width = nm(template.slice_width(max(extents) / 1000))
+        self.rows_width = self.width
+        if self.part is not None:
+            self.width += self.part.width
         for row in self.rows:
             if row.kind == "r":
-                row.x0 = ((self.width - row.span(self.resistor_grid)) // 2) // 5 * 5
+                row.x0 = ((self.rows_width - row.span(self.resistor_grid)) // 2) // 5 * 5
                 self.resistor_range = (resistor_margin // 5 * 5,
-                                       (self.width - row.span(self.resistor_grid) - resistor_margin) // 5 * 5)
+                                       (self.rows_width - row.span(self.resistor_grid) - resistor_margin) // 5 * 5)
             else:
-                row.x0 = ((self.width - row.extent(self.grid)) // 2) // 5 * 5 + row.lead
+                row.x0 = ((self.rows_width - row.extent(self.grid)) // 2) // 5 * 5 + row.lead
 
     # BUSES
     def channel_nets(self, channel):
@@ -373,6 +380,7 @@ class CellLayout:
                 raise LayoutError("a PMOS row below an NMOS row is not supported by the slice")
             upper.y0 = _up5(y0)
             self.channels.append(buses)
+        self._top_channel()
         nmos = [row for row in self.rows if row.kind == "n"]
         if nmos:
             slack = nm(template.NWELL_Y) - max(grid.nwell_to_nactiv, grid.psd_to_ngate) - nmos[-1].top
@@ -384,6 +392,8 @@ class CellLayout:
         last = self.rows[-1]
         ntap_bottom = self.height - nm(template.TAP_WIDTH) // 2
         limits = [self.height - rail_top - grid.m1_space - (strap_ends(last, grid)[1] - last.y0) + last.width]
+        if len(self.channels) > len(self.rows) and self.channels[-1]:
+            limits.append(self.height - rail_top - grid.m1_space - (self.channels[-1][-1][1] - last.top))
         if last.kind == "p":
             limits.append(nm(template.PSD_TOP) - grid.psd_over_pgate)
         if last.kind == "r":
@@ -393,6 +403,20 @@ class CellLayout:
         if last.top > min(limits):
             raise LayoutError(f"{self.name}: rows need {(last.top - min(limits)) / 1000:.3f} um more than "
                               f"the {template.HEIGHT} um slice")
+
+    def _top_channel(self):
+        """Buses above the top row for the nets that leave there for another part."""
+        channel = len(self.rows)
+        nets = self.channel_nets(channel)
+        if not nets:
+            return
+        lower = self.rows[-1]
+        # a leaving net's bus takes its pin's Via1, so it runs on past its straps as a tied net's does
+        tracks = self.order_tracks(channel, self.bus_tracks(nets, set(self._tied(lower)) | self.leaving))
+        bus_bottom = strap_ends(lower, self.grid)[1] + self.grid.m1_space
+        self.channels.append([(bus_bottom + k * (self.grid.bus + self.grid.m1_space),
+                               bus_bottom + k * (self.grid.bus + self.grid.m1_space) + self.grid.bus, track)
+                              for k, track in enumerate(tracks)])
 
     # DRAWING
     def draw(self):
@@ -434,6 +458,8 @@ class CellLayout:
                 for start, end, net in track:
                     self.shapes.append(Rect("Metal1", start, y0, end, y1, net))
 
+        if self.part is not None:
+            self.shapes.extend(shape.shifted(self.rows_width) for shape in self.part.shapes)
         finisher = Finisher(self.name, self.width, grid, self.shapes)
         for x, landing, (bus0, bus1), net in jumpers:
             self._jumper(finisher, x, landing, (bus0 + bus1) // 2, net)
@@ -449,6 +475,7 @@ class CellLayout:
         ports = [p for p in self.subckt.ports if p not in RAILS and p not in BIAS]
         finisher.signal_pins({port: self._connection(port) for port in ports})
         self.pins = finisher.pins
+        self.finisher = finisher
 
     # TWO-TRACK CHANNELS
     def _crosses(self, channel, side, x, net):
@@ -554,6 +581,10 @@ def _up5(value):
 def build_cell(name, root=Path("."), rules=None):
     rules = rules or load_rules()
     plan = read_plan(root / "cells" / f"{name}.toml")
+    if "cmos" in plan:
+        from ubrix.layout.mixed import build_mixed
+
+        return build_mixed(name, plan, root / "cells" / f"{name}.spice", rules, root)
     return CellLayout(name, root / "cells" / f"{name}.spice", plan, rules).build()
 
 
@@ -595,7 +626,10 @@ def main(argv):
     for name in argv:
         cell = build_cell(name)
         write_gds(cell, out / f"{name}.gds")
-        print(f"{name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um, route {cell.plan['route']}")
+        routes = cell.plan["route"]
+        if "cmos" in cell.plan:
+            routes += f" and {cell.plan['cmos']['route']} ({cell.lclayout_seconds:.1f} s)"
+        print(f"{name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um, route {routes}")
 
 
 if __name__ == "__main__":

@@ -55,8 +55,12 @@ def expand_fingers(devices):
     return expanded
 
 
-def format_um(value):
-    return f"{value:.6g}u"
+def format_nm(value):
+    """A size in um written in whole nm: lclayout truncates a size to database units, and 0.5u reads as 499 nm."""
+    nanometres = round(value * 1000)
+    if abs(value * 1000 - nanometres) > 1e-6:
+        raise DriverError(f"size {value} um is not a whole number of nm")
+    return f"{nanometres}n"
 
 
 def lclayout_netlist(subckt):
@@ -66,9 +70,24 @@ def lclayout_netlist(subckt):
     for device in expand_fingers(subckt.devices):
         # KLayout drops the element letter, so the device keeps its name
         lines.append(f"M{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
-                     f"{LCLAYOUT_MODELS[device.model]} w={format_um(device.w)} l={format_um(device.l)}")
+                     f"{LCLAYOUT_MODELS[device.model]} w={format_nm(device.w)} l={format_nm(device.l)}")
     lines.append(f".ends {subckt.name}")
     return "\n".join(lines) + "\n"
+
+
+def check_sizes(subckt, netlist):
+    """Refuse a netlist whose sizes lclayout would read a nanometre short: it truncates a gate length
+    to whole nm, and some values in nm still read as a hair under (190n as 189.99999 nm)."""
+    from lccommon.net_util import load_transistor_netlist
+
+    transistors, _ = load_transistor_netlist(str(netlist), subckt.name)
+    wanted = {f.name: f for f in expand_fingers(subckt.devices)}
+    for transistor in transistors:
+        finger = wanted[transistor.name]
+        for what, read, size in (("l", transistor.channel_length, finger.l), ("w", transistor.channel_width, finger.w)):
+            if int(read / 1e-9) != round(size * 1000):
+                raise DriverError(f"{subckt.name}: lclayout reads {finger.name} {what}={size}u as "
+                                  f"{int(read / 1e-9)} nm; choose a size that it reads exactly")
 
 
 def write_lclayout_netlist(subckt, path):
@@ -182,6 +201,18 @@ def break_columns(left_um, right_um, tech):
     return math.ceil(reach / tech.unit_cell_width)
 
 
+def first_column(length_um, tech):
+    """The first column whose gate keeps its Activ half the Activ space inside the cell's left side.
+
+    lclayout centres column k at (k + 1) unit widths, so a long gate's Activ in column 0 would stick out.
+    """
+    from lclayout.layout.layers import l_ndiffusion
+
+    margin = tech.min_spacing[(l_ndiffusion, l_ndiffusion)] // 2
+    reach = -(-active_width(length_um, tech) // 2) + margin
+    return max(0, -(-reach // tech.unit_cell_width) - 1)
+
+
 def diffusion_chains(fingers):
     """Split one row's fingers into the fewest chains in which neighbours share a diffusion net.
 
@@ -229,10 +260,17 @@ def row_placement(subckt, tech=None):
         column = 0
         previous = None
         fingers = [d for d in expand_fingers(subckt.devices) if d.nmos == nmos]
-        for chain in diffusion_chains(fingers):
+        widths = sorted({round(f.w * 1000) for f in fingers})
+        chains = [chain for width in widths
+                  for chain in diffusion_chains([f for f in fingers if round(f.w * 1000) == width])]
+        for chain in chains:
             for index, (finger, left) in enumerate(chain):
-                if previous is not None:
-                    if index == 0:
+                if previous is None:
+                    column = first_column(finger.l, tech)
+                else:
+                    # lclayout steps a shared diffusion's Activ next to the narrower gate, closer than
+                    # the GatPoly space to Activ (Gat.d), so fingers of two widths get their own diffusions
+                    if index == 0 or not math.isclose(previous.w, finger.w, abs_tol=1e-6):
                         column += break_columns(previous.l, finger.l, tech)
                     else:
                         column += pitch_columns(previous.l, finger.l, tech)
@@ -298,11 +336,19 @@ def made_by(cell, cells_dir, placement_dir, placer):
 def run(cell, out_dir, cells_dir=None, placement_dir=None, placer="rows", ignore_lvs=False, timeout=1800):
     cells_dir = Path(cells_dir) if cells_dir else REPO / "cells"
     placement_dir = Path(placement_dir) if placement_dir else cells_dir / "placement"
+    subckt = read_subckt(cells_dir / f"{cell}.spice", cell)
+    command = made_by(cell, cells_dir, placement_dir, placer)
+    return run_subckt(subckt, out_dir, placement_dir, placer, ignore_lvs, timeout, command)
+
+
+def run_subckt(subckt, out_dir, placement_dir, placer="rows", ignore_lvs=False, timeout=1800, command=None):
+    """lclayout on one subcircuit, from its stored placement where there is one."""
+    cell = subckt.name
+    placement_dir = Path(placement_dir)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-
-    subckt = read_subckt(cells_dir / f"{cell}.spice", cell)
     netlist = write_lclayout_netlist(subckt, out_dir / f"{cell}.lclayout.sp")
+    check_sizes(subckt, netlist)
 
     # lclayout rewrites its placement file on every run, even a failed one, so it gets a copy
     stored = placement_dir / f"{cell}.txt"
@@ -320,7 +366,7 @@ def run(cell, out_dir, cells_dir=None, placement_dir=None, placer="rows", ignore
     if gds.exists():
         gds.unlink()
     log = out_dir / f"{cell}.log"
-    command = lclayout_command() + [
+    arguments = lclayout_command() + [
         "--cell", cell,
         "--netlist", str(netlist),
         "--tech", str(TECH_FILE),
@@ -331,7 +377,7 @@ def run(cell, out_dir, cells_dir=None, placement_dir=None, placer="rows", ignore
         "-v",
     ]
     if ignore_lvs:
-        command.append("--ignore-lvs")
+        arguments.append("--ignore-lvs")
     environment = dict(os.environ)
     environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(REPO), environment.get("PYTHONPATH")]))
     # lclayout's wiring order follows set iteration, so the hash seed is fixed for repeatable layout
@@ -339,7 +385,7 @@ def run(cell, out_dir, cells_dir=None, placement_dir=None, placer="rows", ignore
 
     start = time.monotonic()
     try:
-        process = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=timeout)
+        process = subprocess.run(arguments, env=environment, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise LclayoutError(f"lclayout on {cell} ran past {timeout} s") from error
     seconds = time.monotonic() - start
@@ -357,7 +403,7 @@ def run(cell, out_dir, cells_dir=None, placement_dir=None, placer="rows", ignore
         check_placement(placement, subckt, work)
         # lclayout writes its own description, so the stored copy names the command that made it
         placement["description"] = (f"placement of cell '{cell}' written by lclayout and stored by: "
-                                    + made_by(cell, cells_dir, placement_dir, placer))
+                                    + (command or f"ubrix.layout.lclayout_driver.run_subckt on {cell}"))
         stored.write_text(json.dumps(placement, sort_keys=True) + "\n")
     return RunResult(cell, gds, seconds, stored if reused or lvs_clean else None, reused, lvs_clean, log)
 

@@ -152,6 +152,11 @@ connectable_layers = {l_nwell}
 # A substrate well is implied where NWell is absent, so the two abut.
 WELL_ABUTMENT = 0
 
+# lclayout spaces a via from a neighbour's wire, not from the neighbour's via pad, so each metal's space
+# grows by the amount that a Via1 pad stands out beside a wire of least width
+M1_PAD_OVERHANG = (nm("V1_a") + 2 * nm("V1_c1") - nm("M1_a")) // 2
+M2_PAD_OVERHANG = (nm("V1_a") + 2 * nm("Vn_c1") - nm("Mn_a")) // 2
+
 min_spacing = {
     (l_ndiffusion, l_ndiffusion): nm("Act_b"),
     (l_pdiffusion, l_pdiffusion): nm("Act_b"),
@@ -180,9 +185,9 @@ min_spacing = {
     (l_poly_contact, l_poly_contact): nm("Cnt_b"),
     (l_ndiff_contact, l_poly_contact): nm("Cnt_b"),
     (l_pdiff_contact, l_poly_contact): nm("Cnt_b"),
-    (l_metal1, l_metal1): nm("M1_b"),
+    (l_metal1, l_metal1): nm("M1_b") + M1_PAD_OVERHANG,
     (l_via1, l_via1): nm("V1_b"),
-    (l_metal2, l_metal2): nm("Mn_b"),
+    (l_metal2, l_metal2): nm("Mn_b") + M2_PAD_OVERHANG,
 }
 
 # WIDTHS AND VIAS
@@ -265,8 +270,10 @@ routing_grid_pitch_y = dbu(template.TRACK)
 grid_offset_x = routing_grid_pitch_x
 grid_offset_y = routing_grid_pitch_y
 
-# lclayout appends to this list while it routes
-grid_ys = [dbu(template.track_y(index)) for index in range(1, template.TRACKS)]
+# The rail tracks must be in the grid, or the rails are no routing terminals and the supplies stay open. The
+# tracks next to them are left out, because lclayout does not space a wire from a rail.
+# lclayout appends to this list while it routes.
+grid_ys = [dbu(template.track_y(index)) for index in [0, *range(2, template.TRACKS - 1), template.TRACKS]]
 
 wire_width = {
     l_poly: nm("Gat_a"),

@@ -43,8 +43,10 @@ The first `make` installs the packages into `.venv` (about a minute) and lists t
 | `ubx_buf` | Y = A | layout, LEF, CDL, Verilog (function only), measured table `doc/tables/ubx_buf.md` | Liberty, arcs, the routed test row |
 | `ubx_lat_lv` | Q = D while CK is high, at N = 16 | layout, LEF, CDL, Verilog (function only), its part of the `swing` bench and the N refit, measured table `doc/tables/ubx_lat_lv.md` | Liberty, arcs, the routed test row, a stronger clock buffer |
 | `ubx_lat_st` | Q = D while CK is high | layout, LEF, CDL, Verilog (function only), the `swing` and `headroom` benches, measured table `doc/tables/ubx_lat_st.md` | Liberty, arcs, the routed test row, a library cell for its clock driver |
+| `ubx_cml2cmos` | Y = A, CML pair in, CMOS out | layout (CML part by the row drawer, CMOS part by lclayout), LEF, CDL, Verilog (function only), the `cml2cmos` bench, measured table `doc/tables/ubx_cml2cmos.md` | Liberty, arcs, the routed test row, the fast corner |
+| `ubx_cmos2cml` | Y = A, CMOS in, CML pair out | layout (CML part by the row drawer, CMOS part by lclayout), LEF, CDL, Verilog (function only), measured table `doc/tables/ubx_cmos2cml.md` | Liberty, arcs, the routed test row, the select levels of `ubx_mux2` |
 
-Every other cell, the prescaler, the test row, the Liberty and `specify` views, the other tables, the datasheets, ten of the twelve specification rows and the planted faults of the cells not yet drawn are open. The rows `bias_swing` and `swing_floor` (for `ubx_lat_st`, the only latch so far) pass, and so do two rows of our own: the swing over 30 mismatch samples (`bias_swing_mismatch`) and the disturbance of `VBN` while a neighbour toggles at 10 GHz (`vbn_disturbance`). The planted faults of both latches that are built are caught. The divider's rate falls far short of its rows; `doc/speed_attempts.md` records each attempt. `signoff/pending` gives every open item with its reason.
+Every other cell, the prescaler, the test row, the Liberty and `specify` views, the other tables, the datasheets, ten of the twelve specification rows and the planted faults of the cells not yet drawn are open. The rows `bias_swing` and `swing_floor` pass, and so do four rows of our own: the swing over 30 mismatch samples (`bias_swing_mismatch`), the disturbance of `VBN` while a neighbour toggles at 10 GHz (`vbn_disturbance`), and the duty and trip-point margin of `ubx_cml2cmos` (`cml2cmos_duty`, `cml2cmos_trip_margin`). The planted faults of both latches are caught. The divider's rate falls far short of its rows; `doc/speed_attempts.md` records each attempt. `signoff/pending` gives every open item with its reason.
 
 ## Other targets
 
@@ -66,6 +68,8 @@ Every other cell, the prescaler, the test row, the Liberty and `specify` views, 
 
 ## Layout
 
-Each cell has a schematic `cells/NAME.spice`, written with the kit's device names (the LVS reference), and a layout plan `cells/NAME.toml` that orders its devices into rows and names the route that draws it. `ubrix/layout/cell.py` draws the rows with klayout.db from the kit's rule values and adds rails, taps, wells, bias tracks and Metal2 pins from `ubrix/template.py`. `ubrix/layout/lclayout_driver.py` is the lclayout route. Every command stops on bad input with one line that names the file and the item, and a non-zero exit.
+Each cell has a schematic `cells/NAME.spice`, written with the kit's device names (the LVS reference), and a layout plan `cells/NAME.toml` that orders its devices into rows and names the route that draws it. `ubrix/layout/cell.py` draws the rows with klayout.db from the kit's rule values and adds rails, taps, wells, bias tracks and Metal2 pins from `ubrix/template.py`.
+
+The converters also hold a two-row CMOS part, which the plan's `[cmos]` table lists. `ubrix/layout/lclayout_driver.py` runs lclayout on it from the stored placement in `cells/placement/`, with `PYTHONHASHSEED` fixed, and `ubrix/layout/mixed.py` places its shapes beside the rows in the same slice and joins the nets between the two parts on Metal3. A cell whose stored placement is missing gets one from the driver's row placer, which is stored once lclayout's own LVS passes; commit it, since a run from a stored placement is the repeatable one. Every command stops on bad input with one line that names the file and the item, and a non-zero exit.
 
 See `doc/slice.md` for the slice and `doc/design_review.rst` for the review table.

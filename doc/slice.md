@@ -54,3 +54,13 @@ A row may be broken into strips with `|` in its plan, each strip a chain of shar
 ## Channels of several tracks
 
 When two nets' buses overlap in a channel, they take two tracks. A strap that would cross the nearer bus of another net stops on a Metal1 landing pad at its row's edge, and a Metal2 jumper with a Via1 at each end carries it over the nearer bus to its own. The drawer stacks the tracks in the order that needs the fewest jumpers and puts no jumper where a gate tie or another net's jumper rises. Over a resistor row it also slides the resistors along the band, from the centre outwards, to the first place where the channel below needs no such clash. In `ubx_lat_st` the clock channel needs one track, because the sampling pair sits over the clock device that feeds it and the hold pair over the other, and the output channel needs two.
+
+## CMOS parts
+
+A converter holds CML devices and a small CMOS circuit in one slice. The CML devices (pair, tail, loads) are drawn as rows by the row drawer, and the CMOS devices (the PMOS mirror and inverters of `ubx_cml2cmos`, the inverters of `ubx_cmos2cml`) form a two-row part that lclayout places and wires, with one NMOS row near VSS and one PMOS row in the NWell band. The part sits to the right of the rows, and the slice is padded to whole sites past its PMOS Activ so that the NWell, which ends at the slice's side, encloses it.
+
+The finisher draws the rails, taps, NWell, pSD band and VBN track over the whole width, so only lclayout's Activ, GatPoly, Cont, Metal1, Via1 and Metal2 are kept. Its via pads under the least Metal1 and Metal2 area are stretched to the side that has room, because lclayout's own area pass has no solution on this kit.
+
+The nets between the parts (the pair's drains in `ubx_cml2cmos`, the pair's gates in `ubx_cmos2cml`) leave the rows on Metal2 stubs, from buses above the top row or from gate pads, and cross to the part on Metal3. Each join has a Via2 at either end, on a Metal2 pad of the part's net that keeps clear of the VBN track, and runs on a horizontal track between two vertical legs; the joins are chosen so that no two nets come within the Metal3 space. The part's own CMOS pin (Y of `ubx_cml2cmos`, A of `ubx_cmos2cml`) is lclayout's Metal2 pin, which sits on lclayout's grid rather than on a site centre.
+
+lclayout needs, on this kit: sizes written in whole nanometres (it truncates a gate length to database units, and the driver refuses a size that still reads short), the rail tracks in its routing grid and their neighbours left out, Metal1 and Metal2 spacing grown by a Via1 pad's overhang, a first column far enough in that a long gate's Activ stays inside the part, and fingers of different widths on separate diffusions, since it steps a shared Activ within the GatPoly-to-Activ space of the narrower gate.

@@ -234,3 +234,43 @@ def test_unrelated_chains_get_a_diffusion_break(tmp_path):
     placement = driver.row_placement(driver.read_subckt(netlist))
     columns = [column for column, _ in rows_of(placement)[0]]
     assert columns[1] - columns[0] >= 2
+
+
+# REPEATABLE RUNS
+
+def test_runs_without_address_randomisation(monkeypatch):
+    prefix = driver.fixed_addresses()
+    assert prefix[0].endswith("setarch") and prefix[-1] == "--addr-no-randomize"
+    monkeypatch.setattr(driver.shutil, "which", lambda name: None)
+    with pytest.raises(driver.LclayoutError, match="setarch is not on PATH"):
+        driver.fixed_addresses()
+
+
+def layers_of(path):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    shapes = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        region = db.Region(top.shapes(index)).merged()
+        texts = sorted((s.text.string, s.text.trans.disp.x, s.text.trans.disp.y)
+                       for s in top.shapes(index).each() if s.is_text())
+        shapes[(info.layer, info.datatype)] = (sorted(str(p) for p in region.each()), texts)
+    return shapes
+
+
+def test_stored_placement_gives_the_same_layout_twice(tmp_path):
+    # Objects hashed by address order lclayout's wiring; with the hash seed fixed and address randomisation
+    # off, two runs into folders of different name lengths draw the same part.
+    import tomllib
+    from ubrix.layout import mixed
+    root = Path(__file__).resolve().parents[1]
+    plan = tomllib.loads((root / "cells" / "ubx_cmos2cml.toml").read_text())
+    _, cmos, _ = mixed.split(driver.read_subckt(root / "cells" / "ubx_cmos2cml.spice", "ubx_cmos2cml"),
+                             plan["cmos"]["devices"])
+    first = driver.run_subckt(cmos, tmp_path / "a", root / "cells" / "placement")
+    second = driver.run_subckt(cmos, tmp_path / "a_longer_folder_name", root / "cells" / "placement")
+    assert first.placement_reused and second.placement_reused
+    assert layers_of(first.gds) == layers_of(second.gds)

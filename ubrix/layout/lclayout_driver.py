@@ -299,6 +299,14 @@ def lclayout_command():
     raise LclayoutError("lclayout is not installed next to this Python nor on PATH")
 
 
+def fixed_addresses():
+    """The command prefix that runs a program with address randomisation off."""
+    setarch = shutil.which("setarch")
+    if setarch is None:
+        raise LclayoutError("setarch is not on PATH; lclayout's wiring is not repeatable without it")
+    return [setarch, os.uname().machine, "--addr-no-randomize"]
+
+
 @dataclass
 class RunResult:
     cell: str
@@ -383,6 +391,8 @@ def run_subckt(subckt, out_dir, placement_dir, placer="rows", ignore_lvs=False, 
     # lclayout's wiring order follows set iteration, so the hash seed is fixed for repeatable layout
     environment["PYTHONHASHSEED"] = "0"
 
+    # Objects that hash by address also set lclayout's order, so address randomisation is turned off.
+    arguments = fixed_addresses() + arguments
     start = time.monotonic()
     try:
         process = subprocess.run(arguments, env=environment, capture_output=True, text=True, timeout=timeout)

@@ -64,3 +64,5 @@ The finisher draws the rails, taps, NWell, pSD band and VBN track over the whole
 The nets between the parts (the pair's drains in `ubx_cml2cmos`, the pair's gates in `ubx_cmos2cml`) leave the rows on Metal2 stubs, from buses above the top row or from gate pads, and cross to the part on Metal3. Each join has a Via2 at either end, on a Metal2 pad of the part's net that keeps clear of the VBN track, and runs on a horizontal track between two vertical legs; the joins are chosen so that no two nets come within the Metal3 space. The part's own CMOS pin (Y of `ubx_cml2cmos`, A of `ubx_cmos2cml`) is lclayout's Metal2 pin, which sits on lclayout's grid rather than on a site centre.
 
 lclayout needs, on this kit: sizes written in whole nanometres (it truncates a gate length to database units, and the driver refuses a size that still reads short), the rail tracks in its routing grid and their neighbours left out, Metal1 and Metal2 spacing grown by a Via1 pad's overhang, a first column far enough in that a long gate's Activ stays inside the part, and fingers of different widths on separate diffusions, since it steps a shared Activ within the GatPoly-to-Activ space of the narrower gate.
+
+lclayout's wiring is repeatable only when its run is: it iterates over sets of objects that hash by string and by address. The driver fixes `PYTHONHASHSEED` and runs lclayout under `setarch --addr-no-randomize`; without the second, two runs from one stored placement wired the converters' parts differently. `tests/test_driver.py` builds the part of `ubx_cmos2cml` twice and compares the layouts.

@@ -203,3 +203,18 @@ def test_run_folder_per_worker(tmp_path, monkeypatch):
     assert "$PDK" not in init
     assert str(runner.kit() / "osdi" / "psp103.osdi") in init
     assert os.path.isfile(tmp_path / "w3" / "deck.out")
+
+
+# POOL OF RUNS
+
+def test_run_all_keys_results_by_corner_and_run():
+    tasks = [("typ", "a", lambda x: x + 1, (1,)), ("typ", "b", lambda x: x * 2, (5,)), ("slow", "a", abs, (-3,))]
+    assert runner.run_all(tasks, 2) == {"typ": {"a": 2, "b": 10}, "slow": {"a": 3}}
+
+
+def test_run_all_raises_the_first_failure():
+    def fail(message):
+        raise runner.SimulationError(message)
+    tasks = [("typ", "a", abs, (-1,)), ("typ", "b", fail, ("deck b failed",)), ("slow", "a", abs, (2,))]
+    with pytest.raises(runner.SimulationError, match="deck b failed"):
+        runner.run_all(tasks, 1)

@@ -1,7 +1,6 @@
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
@@ -400,19 +399,12 @@ def jobs(corner, buf, bias):
 def simulate(buf, bias, corners=None, runs=None):
     """Raw results, corner name to run key to values; every run in its own folder."""
     runs = Path(runs or RUNS)
-    tasks = [(corner, key, text, want) for corner in corners or CORNERS for key, text, want in jobs(corner, buf, bias)]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [(corner, key, pool.submit(runner.run, text, want=want, folder=runs / corner.name / key,
-                                             timeout=TIMEOUT))
-                   for corner, key, text, want in tasks]
-        try:
-            results = {}
-            for corner, key, future in futures:
-                results.setdefault(corner.name, {})[key] = future.result()
-        except BaseException:
-            pool.shutdown(cancel_futures=True)
-            raise
-    return results
+    return runner.run_all([(corner.name, key, simulate_one, (text, want, runs / corner.name / key))
+                           for corner in corners or CORNERS for key, text, want in jobs(corner, buf, bias)], WORKERS)
+
+
+def simulate_one(text, want, folder):
+    return runner.run(text, want=want, folder=folder, timeout=TIMEOUT)
 
 
 def need(values, name, where):

@@ -1,11 +1,10 @@
 import math
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ubrix.char import runner
-from ubrix.char.buf_table import BIAS_PORTS, BUF_PORTS, CORNERS, Deck, commit, read_cell, shown
+from ubrix.char.buf_table import BIAS_PORTS, BUF_PORTS, CORNERS, Deck, commit, greatest, least, read_cell, shown
 from ubrix.errors import UbrixError, UsageError
 from ubrix.netlist import read_lines
 
@@ -164,19 +163,12 @@ CMOS2CML_CHECK = ("a_t10", "a_t90")
 def simulate(converter, bias, buf, corners=CORNERS, runs=None):
     """Raw results, corner name to run key to values; every run in its own folder."""
     runs = Path(runs or RUNS) / converter.name
-    tasks = [(corner, key, text, want) for corner in corners for key, text, want in jobs(corner, converter, bias, buf)]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [(corner, key, pool.submit(runner.run, text, want=want, folder=runs / corner.name / key,
-                                             timeout=TIMEOUT))
-                   for corner, key, text, want in tasks]
-        try:
-            results = {}
-            for corner, key, future in futures:
-                results.setdefault(corner.name, {})[key] = future.result()
-        except BaseException:
-            pool.shutdown(cancel_futures=True)
-            raise
-    return results
+    return runner.run_all([(corner.name, key, simulate_one, (text, want, runs / corner.name / key))
+                           for corner in corners for key, text, want in jobs(corner, converter, bias, buf)], WORKERS)
+
+
+def simulate_one(text, want, folder):
+    return runner.run(text, want=want, folder=folder, timeout=TIMEOUT)
 
 
 # FIGURES
@@ -184,22 +176,6 @@ def need(values, name, where):
     if name not in values:
         raise ConvTableError(f"{where}: no {name} in the results")
     return values[name]
-
-
-def least(values):
-    """(name, value) of the least value."""
-    if not values:
-        raise ConvTableError("no values to pick the least from")
-    name = min(values, key=values.get)
-    return name, values[name]
-
-
-def greatest(values):
-    """(name, value) of the greatest value."""
-    if not values:
-        raise ConvTableError("no values to pick the greatest from")
-    name = max(values, key=values.get)
-    return name, values[name]
 
 
 def positive(value, what, where):

@@ -1,6 +1,5 @@
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -362,19 +361,10 @@ def beside_jobs(corner, netlists):
 def simulate(netlists, corners=None, runs=None, beside=None):
     """Raw results, corner name to run key to values; every run in its own folder."""
     runs = Path(runs or RUNS) / latch(netlists).name
-    tasks = [(corner, key, text, want, may_fail) for corner in corners or CORNERS
-             for key, text, want, may_fail in jobs(corner, netlists) + (beside_jobs(corner, beside) if beside else [])]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [(corner, key, pool.submit(run, text, want, may_fail, runs / corner.name / key))
-                   for corner, key, text, want, may_fail in tasks]
-        try:
-            results = {}
-            for corner, key, future in futures:
-                results.setdefault(corner.name, {})[key] = future.result()
-        except BaseException:
-            pool.shutdown(cancel_futures=True)
-            raise
-    return results
+    return runner.run_all([(corner.name, key, run, (text, want, may_fail, runs / corner.name / key))
+                           for corner in corners or CORNERS
+                           for key, text, want, may_fail in jobs(corner, netlists)
+                           + (beside_jobs(corner, beside) if beside else [])], WORKERS)
 
 
 def latch_figures(corner, states, delay, netlists, label=""):

@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ubrix.char import fixture
@@ -163,6 +164,23 @@ def run(deck, want=(), worker=None, folder=None, timeout=None, may_fail=(), sour
         detail = "; ".join(errors[:3]) or f"exit status {done.returncode}"
         raise SimulationError(f"{source}: ngspice failed in {folder}: {detail}")
     return parse(text, want, may_fail, source)
+
+
+def run_all(tasks, workers):
+    """Run (corner name, key, function, arguments) tasks on a pool of `workers`; results by corner, then key.
+
+    The first failure stops the rest and is raised.
+    """
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [(corner, key, pool.submit(function, *arguments)) for corner, key, function, arguments in tasks]
+        try:
+            results = {}
+            for corner, key, future in futures:
+                results.setdefault(corner, {})[key] = future.result()
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    return results
 
 
 def main(argv):

@@ -4,7 +4,8 @@ import time
 from pathlib import Path
 
 from ubrix.char import runner
-from ubrix.char.buf_table import BIAS_PORTS, BUF_PORTS, CORNERS, Deck, commit, greatest, least, read_cell, shown
+from ubrix.char.buf_table import (BIAS_PORTS, BUF_PORTS, CORNERS, Deck, commit, greatest, least, read_cell, shown,
+                                  simulate_one)
 from ubrix.errors import UbrixError, UsageError
 from ubrix.netlist import read_lines
 
@@ -23,7 +24,6 @@ RATES_GHZ = {"typ_1p20V_25C": 2.5, "slow_1p08V_125C": 1.5}  # a quarter of the s
 SETTLE_CYCLES = 6
 MEASURED_CYCLES = 4
 WORKERS = 4
-TIMEOUT = 600  # s, a hung ngspice fails the run
 HAND_TOLERANCE = 0.05  # energy of one cycle within 5 % of VDD x mean supply current x period, either way
 CHECK_RESISTANCE = 50e3  # ohm
 # The 10-90 % time reads the pin as a linear C, while its C varies over the swing (the pair turning on, the
@@ -165,10 +165,6 @@ def simulate(converter, bias, buf, corners=CORNERS, runs=None):
     runs = Path(runs or RUNS) / converter.name
     return runner.run_all([(corner.name, key, simulate_one, (text, want, runs / corner.name / key))
                            for corner in corners for key, text, want in jobs(corner, converter, bias, buf)], WORKERS)
-
-
-def simulate_one(text, want, folder):
-    return runner.run(text, want=want, folder=folder, timeout=TIMEOUT)
 
 
 # FIGURES

@@ -13,6 +13,7 @@ RATES = ("low", "high")
 DECK_FIGURES = ("supply_v", "rate_low_ghz", "rate_high_ghz", "x_high_v", "x_low_v", "trip_v",
                 "edge_rise", "edge_fall", "edge_next")
 
+SOURCE_START = 100e-12  # s, the deck's sources start here
 SETTLE_CYCLES = 6
 MEASURED_CYCLES = 4
 PERIOD_TOLERANCE = 0.01  # each measured cycle within 1 % of the source's period
@@ -85,6 +86,31 @@ def cycles(edges, period, where, settle=SETTLE_CYCLES, count=MEASURED_CYCLES):
     return found
 
 
+def high_fraction(times, values, level, start, end):
+    """Share of the time from `start` to `end` that a waveform spends above `level`, in %, interpolated linearly."""
+    if times[-1] < end:
+        raise DutyError(f"the run ends at {times[-1] * 1e9:.4f} ns, before the measured cycles end at "
+                        f"{end * 1e9:.4f} ns")
+    high = 0.0
+    for index in range(1, len(times)):
+        t0, t1 = max(times[index - 1], start), min(times[index], end)
+        if t1 <= t0:
+            continue
+        v0, v1 = (_at(times, values, index, t) for t in (t0, t1))
+        if v0 > level and v1 > level:
+            high += t1 - t0
+        elif v0 > level or v1 > level:
+            cross = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            high += (cross - t0) if v0 > level else (t1 - cross)
+    return 100 * high / (end - start)
+
+
+def _at(times, values, index, time):
+    t0, t1 = times[index - 1], times[index]
+    v0, v1 = values[index - 1], values[index]
+    return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+
+
 def farthest(duties):
     """(name, value) of the duty farthest from 50 %."""
     if not duties:
@@ -118,15 +144,31 @@ def figures(values, columns, where):
     """Duty of each source and rate, the one farthest from 50 %, and the trip-point margins."""
     rates = {rate: values[f"rate_{rate}_ghz"] for rate in RATES}
     level = values["supply_v"] / 2
-    duties, starts = {}, {}
+    duties, starts, follows = {}, {}, {}
     for source in SOURCES:
         for rate in RATES:
             name = f"v(y_{source}_{rate})"
             if name not in columns:
                 raise DutyError(f"{where}: no column {name}")
-            found = cycles(crossings(columns["time"], columns[name], level), 1e-9 / rates[rate],
-                           f"{where}, {source} source at {rates[rate]:g} GHz")
+            period = 1e-9 / rates[rate]
+            label = f"{where}, {source} source at {rates[rate]:g} GHz"
+            # A run too short for the measured cycles fails. An output that misses cycles in a run long enough
+            # is a converter that does not follow its input: its duty is then its share of time high.
+            start = SOURCE_START + SETTLE_CYCLES * period
+            end = start + MEASURED_CYCLES * period
+            try:
+                share = high_fraction(columns["time"], columns[name], level, start, end)
+            except DutyError as error:
+                raise DutyError(f"{label}: {error}") from None
+            try:
+                found = cycles(crossings(columns["time"], columns[name], level), period, label)
+            except DutyError:
+                duties[(source, rate)] = share
+                follows[(source, rate)] = 0
+                starts[(source, rate)] = {}
+                continue
             duties[(source, rate)] = farthest({start: duty for start, duty in found})[1]
+            follows[(source, rate)] = 1
             starts[(source, rate)] = dict(found)
 
     # the crossing finder against ngspice on the one cycle that the deck measures
@@ -141,7 +183,8 @@ def figures(values, columns, where):
 
     margins = trip_margins(values["trip_v"], values["x_high_v"], values["x_low_v"])
     return {"duties": duties, "rates": rates, "worst": farthest(duties), "margins": margins,
-            "least_margin": least(margins), "check": (ours, check)}
+            "least_margin": least(margins), "check": (ours, check), "follows": follows,
+            "least_follows": least(follows)}
 
 
 def report(found):
@@ -150,6 +193,11 @@ def report(found):
     lines += [f"duty_pct = {value:.3f}",
               f"duty farthest from 50 % from the {source} source at {found['rates'][rate]:g} GHz",
               f"duty_check_pct = {found['check'][0]:.3f}", f"duty_check_ngspice_pct = {found['check'][1]:.3f}"]
+    lines += [f"follows_{source}_{rate} = {value}" for (source, rate), value in found["follows"].items()]
+    (source, rate), value = found["least_follows"]
+    lines += [f"follows = {value}"]
+    if not value:
+        lines += [f"Y misses cycles of the {source} source at {found['rates'][rate]:g} GHz"]
     lines += [f"trip_margin_{state}_mv = {value:.1f}" for state, value in found["margins"].items()]
     state, value = found["least_margin"]
     lines += [f"trip_margin_mv = {value:.1f}", f"least trip-point margin with A {state}"]

@@ -186,7 +186,7 @@ The architecture changed to rppd loads and a plain tail mirror after ``ubx_buf``
      - high
      - ``ubx_cml2cmos`` at one unit gives 71.7 % duty at 2.5 GHz (typ) and 60.1 % at 1.5 GHz (slow).
      - Sized from a duty bench at both corners before layout, starting at four units.
-     - Four units hold it (review C1 to C3 below). The schematic duty decks ``benches/review/conv_cml2cmos_duty_*.sp`` and the own row ``cml2cmos_duty`` (45 to 55 %) of the ``cml2cmos`` bench on the extracted cell; the prescaler's duty rows are pending with the prescaler.
+     - Four units hold it (review C1 to C3 below). The schematic duty decks ``benches/review/conv_cml2cmos_duty_*.sp`` and the own row ``cml2cmos_duty`` (45 to 55 %) of the ``cml2cmos`` bench on the extracted cell; the planted fault ``cml2cmos_one_unit`` cuts the tail to one unit and is caught by that row (Y stays high at 3.0 GHz, typ, and 67.7 % at the slow corner); the prescaler's duty rows are pending with the prescaler.
    * - V4
      - medium
      - ``ubx_lat_lv`` with N = 8 swings 342 to 360 mV in hold with D opposite over the corners, too little for levels with 30 mV of margin each side.

@@ -114,8 +114,74 @@ def test_garbled_line(tmp_path, monkeypatch, capsys):
     fails(tmp_path, monkeypatch, capsys, r"duty_y.txt:41: cannot read '1.9333333000e-O9", waveforms="garbled.txt")
 
 
-def test_too_few_cycles(tmp_path, monkeypatch, capsys):
-    fails(tmp_path, monkeypatch, capsys, "too few cycles, 9 rising edges", waveforms="too_few.txt")
+def test_run_too_short_for_the_measured_cycles(tmp_path, monkeypatch, capsys):
+    fails(tmp_path, monkeypatch, capsys, "the run ends at 3.7500 ns, before the measured cycles end at 4.1000 ns",
+          waveforms="too_few.txt")
+
+
+# OUTPUTS THAT DO NOT FOLLOW
+def changed_waveforms(tmp_path, column, shape):
+    """even.txt with one column replaced by shape(time, period) in volts."""
+    lines = (CASES / "even.txt").read_text().splitlines()
+    names = lines[0].split()
+    index = names.index(f"v(y_{column})")
+    period = 1e-9 / (DECK["rate_low_ghz"] if column.endswith("low") else DECK["rate_high_ghz"])
+    out = [lines[0]]
+    for line in lines[1:]:
+        words = line.split()
+        words[index] = f"{shape(float(words[0]), period):.10e}"
+        out.append(" ".join(words))
+    (tmp_path / "case").mkdir(exist_ok=True)
+    path = tmp_path / "case" / "waveforms.txt"
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+def post_on(tmp_path, monkeypatch, capsys, path):
+    (tmp_path / "run").mkdir(exist_ok=True)
+    shutil.copy(path, tmp_path / "run" / duty.WAVEFORMS)
+    (tmp_path / "run" / "run.log").write_text("".join(f"{name} = {value:.10e}\n" for name, value in DECK.items()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    code = guarded("benches.duty", duty.main, [])
+    captured = capsys.readouterr()
+    return code, {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", captured.out, re.MULTILINE)}
+
+
+@pytest.mark.parametrize("column", ["lat_high", "div_high"])
+def test_stuck_output_reports_its_time_high(tmp_path, monkeypatch, capsys, column):
+    # stuck low in one column, whichever it is, gives 0 % and does not follow
+    code, figures = post_on(tmp_path, monkeypatch, capsys, changed_waveforms(tmp_path, column, lambda t, p: 0.0))
+    assert code == 0
+    assert figures[f"duty_{column}_pct"] == pytest.approx(0)
+    assert figures[f"follows_{column}"] == 0 and figures["follows"] == 0
+    assert figures["duty_pct"] == pytest.approx(0)
+    assert not meets("cml2cmos_duty", figures["duty_pct"]) and not meets("cml2cmos_follows", figures["follows"])
+    other = "div_high" if column == "lat_high" else "lat_high"
+    assert figures[f"follows_{other}"] == 1
+
+
+def test_output_at_half_the_rate_does_not_follow(tmp_path, monkeypatch, capsys):
+    # high for one input period and low for the next: half the time high, but one cycle for every two
+    def half_rate(time, period):
+        return 1.2 if int((time - duty.SOURCE_START) / period) % 2 == 0 else 0.0
+    code, figures = post_on(tmp_path, monkeypatch, capsys, changed_waveforms(tmp_path, "div_low", half_rate))
+    assert code == 0
+    # the file's time points are the trapezoid corners of the other columns, so the square wave's edges are
+    # ramps between them and its share of time high is only near 50 %
+    assert figures["duty_div_low_pct"] == pytest.approx(50, abs=5)
+    assert meets("cml2cmos_duty", figures["duty_div_low_pct"])
+    assert figures["follows_div_low"] == 0 and figures["follows"] == 0
+    assert not meets("cml2cmos_follows", figures["follows"])
+
+
+def test_share_of_time_high_by_hand():
+    # A ramp from 0 to 1 V over 1 ns that then holds crosses 0.5 V at 0.5 ns: it is high for half of the first
+    # nanosecond and for 0.75 ns of the window from 0.25 to 1.25 ns.
+    times, values = [0.0, 1e-9, 2e-9], [0.0, 1.0, 1.0]
+    assert duty.high_fraction(times, values, 0.5, 0.0, 1e-9) == pytest.approx(50)
+    assert duty.high_fraction(times, values, 0.5, 0.25e-9, 1.25e-9) == pytest.approx(75)
+    with pytest.raises(duty.DutyError, match="the run ends at 2.0000 ns"):
+        duty.high_fraction(times, values, 0.5, 0.0, 2.5e-9)
 
 
 def test_missing_column(tmp_path, monkeypatch, capsys):

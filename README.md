@@ -46,7 +46,7 @@ The first `make` installs the packages into `.venv` (about a minute) and lists t
 | `ubx_cml2cmos` | Y = A, CML pair in, CMOS out | layout (CML part by the row drawer, CMOS part by lclayout), LEF, CDL, Verilog (function only), the `cml2cmos` bench, measured table `doc/tables/ubx_cml2cmos.md` | Liberty, arcs, the routed test row, the fast corner |
 | `ubx_cmos2cml` | Y = A, CMOS in, CML pair out | layout (CML part by the row drawer, CMOS part by lclayout), LEF, CDL, Verilog (function only), measured table `doc/tables/ubx_cmos2cml.md` | Liberty, arcs, the routed test row, the select levels of `ubx_mux2` |
 
-Every other cell, the prescaler, the test row, the Liberty and `specify` views, the other tables, the datasheets, ten of the twelve specification rows and the planted faults of the cells not yet drawn are open. The rows `bias_swing` and `swing_floor` pass, and so do four rows of our own: the swing over 30 mismatch samples (`bias_swing_mismatch`), the disturbance of `VBN` while a neighbour toggles at 10 GHz (`vbn_disturbance`), and the duty and trip-point margin of `ubx_cml2cmos` (`cml2cmos_duty`, `cml2cmos_trip_margin`). The planted faults of both latches are caught. The divider's rate falls far short of its rows; `doc/speed_attempts.md` records each attempt. `signoff/pending` gives every open item with its reason.
+Every other cell, the prescaler, the test row, the Liberty and `specify` views, the other tables, the datasheets, ten of the twelve specification rows and the planted faults of the cells not yet drawn are open. The rows `bias_swing` and `swing_floor` pass, and so do four rows of our own: the swing over 30 mismatch samples (`bias_swing_mismatch`), the disturbance of `VBN` while a neighbour toggles at 10 GHz (`vbn_disturbance`), and the duty and trip-point margin of `ubx_cml2cmos` (`cml2cmos_duty`, `cml2cmos_trip_margin`). The planted faults of both latches and of `ubx_cml2cmos` (its tail cut to one unit) are caught. The divider's rate falls far short of its rows; `doc/speed_attempts.md` records each attempt. `signoff/pending` gives every open item with its reason.
 
 ## Other targets
 

@@ -23,4 +23,4 @@ The CML source has the levels of ubx_lat_st behind 1.3 kohm and 10 fF on each si
 
 Input capacitance and trip point are checked by a second simulation at each corner. A steps over its declared levels behind 50 kohm while A_N steps back from an ideal source, and its 10-90 % rise time over R ln 9 must lie within 35% of the charge figure either way. Only the rising edge is checked, as both edges draw the same charge. A separate copy of the first inverter, with the devices and sizes of the netlist on its own supply, is swept at DC, and the input at which its output equals its input must lie within 10 mV of the trip point.
 
-This table was made by `python -m ubrix.char.conv_table build/extracted/ubx_cml2cmos.spice build/extracted/ubx_bias.spice build/tables/ubx_cml2cmos.md` at commit `3217a12` with local changes to cells, benches or ubrix.
+This table was made by `python -m ubrix.char.conv_table build/extracted/ubx_cml2cmos.spice build/extracted/ubx_bias.spice build/tables/ubx_cml2cmos.md` at commit `4eeec35`.

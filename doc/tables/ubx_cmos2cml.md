@@ -22,4 +22,4 @@ A is driven from rail to rail with 40 ps edges, and Y, Y_N drive one ubx_buf, it
 
 The input capacitance is checked by a second simulation at each corner. A steps from rail to rail behind 50 kohm, and its 10-90 % rise time over R ln 9 must lie within 35% of the charge figure either way. Only the rising edge is checked, as both edges draw the same charge.
 
-This table was made by `python -m ubrix.char.conv_table build/extracted/ubx_cmos2cml.spice build/extracted/ubx_bias.spice build/tables/ubx_cmos2cml.md build/extracted/ubx_buf.spice` at commit `3217a12` with local changes to cells, benches or ubrix.
+This table was made by `python -m ubrix.char.conv_table build/extracted/ubx_cmos2cml.spice build/extracted/ubx_bias.spice build/tables/ubx_cmos2cml.md build/extracted/ubx_buf.spice` at commit `4eeec35`.

@@ -5,18 +5,18 @@ PYTHON3 ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 SETUP := $(VENV)/installed
-CELLS := ubx_bias ubx_buf ubx_lat_st ubx_lat_lv ubx_cml2cmos ubx_cmos2cml
+CELLS := ubx_bias ubx_buf ubx_ckdrv ubx_lat_st ubx_lat_lv ubx_cml2cmos ubx_cmos2cml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/ubrix_site.lef
 CDL := build/cdl/ubrix.cdl
 
 LAYOUT_SRC := $(wildcard ubrix/*.py ubrix/layout/*.py ubrix/tech/*.py)
-TOOLS := signoff ngspice magic netgen klayout
+TOOLS := signoff ngspice magic netgen klayout openroad
 
-.PHONY: all setup tools gds lef cdl tables views review bias test unit signoff pending clean
+.PHONY: all setup tools gds lef cdl block tables views review bias test unit signoff pending clean
 
-all: gds lef cdl tables
+all: gds lef cdl block tables
 
 # PYTHON ENVIRONMENT
 # The project runs from its root, so only its pinned dependencies are installed, not the project itself.
@@ -52,16 +52,51 @@ build/lef/ubrix_site.lef: ubrix/template.py ubrix/layout/lef_writer.py $(SETUP)
 $(CDL): $(CELLS:%=cells/%.spice) ubrix/views/cdl.py ubrix/views/pins.py ubrix/netlist.py $(SETUP)
 	$(PYTHON) -m ubrix.views.cdl $@ $(CELLS)
 
-# MEASURED TABLES, FROM THE EXTRACTED NETLISTS AT BOTH CORNERS (a minute or so each on 8 cores)
-tables: build/tables/ubx_buf.md build/tables/ubx_lat_st.md build/tables/ubx_lat_lv.md build/tables/ubx_cml2cmos.md build/tables/ubx_cmos2cml.md
+# THE TEST ROW, PLACED AND ROUTED BY OPENROAD AND STREAMED BY KLAYOUT
+# One OpenROAD run a step, each reading the step before it. The flow reads the LEFs just built.
+BLOCK := build/block/ubx_testrow
+TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+BLOCK_LEFS := build/lef/ubrix_site.lef $(CELLS:%=build/lef/%.lef)
+BLOCK_ENV = BLOCK_DIR=$(BLOCK) TECH_LEF=$(TECH_LEF) CELL_LEFS="$(BLOCK_LEFS)" THREADS=$$(nproc)
+BLOCK_TCL := ubrix/block/tcl/read.tcl $(BLOCK)/plan.tcl
 
-build/tables/ubx_lat_st.md: build/extracted/ubx_lat_st.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice ubrix/char/lat_table.py ubrix/char/buf_table.py ubrix/char/runner.py benches/clock_driver.sp $(wildcard benches/lat/*.sp) $(SETUP)
+block: build/gds/ubx_testrow.gds build/lef/ubx_testrow.lef build/extracted/ubx_testrow.spice
+
+$(BLOCK)/plan.tcl: cells/ubx_testrow.toml ubrix/block/plan.py $(LEF) signoff/ubrix.toml $(SETUP)
+	$(PYTHON) -m ubrix.block.plan cells/ubx_testrow.toml $(BLOCK)
+
+$(BLOCK)/1_floorplan.odb: ubrix/block/tcl/floorplan.tcl $(BLOCK_TCL)
+	$(BLOCK_ENV) openroad -exit -no_init -no_splash $< > $(BLOCK)/floorplan.log 2>&1 || { tail -5 $(BLOCK)/floorplan.log; exit 1; }
+
+$(BLOCK)/2_place.odb: ubrix/block/tcl/place.tcl $(BLOCK)/1_floorplan.odb
+	$(BLOCK_ENV) openroad -exit -no_init -no_splash $< > $(BLOCK)/place.log 2>&1 || { tail -5 $(BLOCK)/place.log; exit 1; }
+
+$(BLOCK)/3_pdn.odb: ubrix/block/tcl/pdn.tcl $(BLOCK)/2_place.odb
+	$(BLOCK_ENV) openroad -exit -no_init -no_splash $< > $(BLOCK)/pdn.log 2>&1 || { tail -5 $(BLOCK)/pdn.log; exit 1; }
+
+$(BLOCK)/4_route.odb: ubrix/block/tcl/route.tcl $(BLOCK)/3_pdn.odb
+	@start=$$(date +%s); $(BLOCK_ENV) openroad -exit -no_init -no_splash $< > $(BLOCK)/route.log 2>&1 || { tail -5 $(BLOCK)/route.log; exit 1; }; \
+		echo "ubx_testrow routed in $$(( $$(date +%s) - start )) s on $$(nproc) threads"
+
+build/gds/ubx_testrow.gds: $(BLOCK)/4_route.odb $(GDS) ubrix/block/stream.py $(SETUP)
+	$(PYTHON) -m ubrix.block.stream $(BLOCK)/4_route.def $@ $(TECH_LEF) $(BLOCK_LEFS) -- $(GDS)
+
+build/lef/ubx_testrow.lef: build/gds/ubx_testrow.gds ubrix/block/lef.py $(SETUP)
+	$(PYTHON) -m ubrix.block.lef $(BLOCK)/4_route.def $< ubx_testrow $@
+
+# MEASURED TABLES, FROM THE EXTRACTED NETLISTS AT BOTH CORNERS (a minute or so each on 8 cores)
+tables: build/tables/ubx_buf.md build/tables/ubx_ckdrv.md build/tables/ubx_lat_st.md build/tables/ubx_lat_lv.md build/tables/ubx_cml2cmos.md build/tables/ubx_cmos2cml.md
+
+build/tables/ubx_lat_st.md: build/extracted/ubx_lat_st.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice ubrix/char/lat_table.py ubrix/char/buf_table.py ubrix/char/runner.py build/extracted/ubx_ckdrv.spice $(wildcard benches/lat/*.sp) $(SETUP)
 	$(PYTHON) -m ubrix.char.lat_table build/extracted/ubx_lat_st.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice $@
 
 build/tables/ubx_buf.md: build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice ubrix/char/buf_table.py ubrix/char/runner.py $(wildcard benches/buf/*.sp) $(SETUP)
 	$(PYTHON) -m ubrix.char.buf_table build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice $@
 
-build/tables/ubx_lat_lv.md: build/extracted/ubx_lat_lv.spice build/extracted/ubx_lat_st.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice ubrix/char/lat_table.py ubrix/char/buf_table.py ubrix/char/runner.py benches/clock_driver.sp $(wildcard benches/lat/*.sp) $(SETUP)
+build/tables/ubx_ckdrv.md: build/extracted/ubx_ckdrv.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice build/extracted/ubx_lat_st.spice ubrix/char/ckdrv_table.py ubrix/char/lat_table.py ubrix/char/buf_table.py ubrix/char/runner.py $(wildcard benches/ckdrv/*.sp) $(SETUP)
+	$(PYTHON) -m ubrix.char.ckdrv_table build/extracted/ubx_ckdrv.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice build/extracted/ubx_lat_st.spice $@
+
+build/tables/ubx_lat_lv.md: build/extracted/ubx_lat_lv.spice build/extracted/ubx_lat_st.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice ubrix/char/lat_table.py ubrix/char/buf_table.py ubrix/char/runner.py build/extracted/ubx_ckdrv.spice $(wildcard benches/lat/*.sp) $(SETUP)
 	$(PYTHON) -m ubrix.char.lat_table build/extracted/ubx_lat_lv.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice $@ build/extracted/ubx_lat_st.spice
 
 build/tables/ubx_cml2cmos.md: build/extracted/ubx_cml2cmos.spice build/extracted/ubx_bias.spice ubrix/char/conv_table.py ubrix/char/buf_table.py ubrix/char/runner.py $(wildcard benches/conv/*.sp) $(SETUP)

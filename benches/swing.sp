@@ -1,19 +1,18 @@
 * swing: single-ended swing of ubx_lat_st and ubx_lat_lv over every latch state
 .param vdd=1.2
-.include $ROOT/benches/clock_driver.sp
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 xbias iref vbn vdd 0 ubx_bias
 
-* ubx_lat_st, CLOCKED THROUGH THE LEVEL-SHIFTING DRIVER
+* ubx_lat_st, CLOCKED THROUGH ubx_ckdrv
 * STATES, 2 ns EACH
 * t1 transparent with D=1, h1e hold with D equal, h1o hold with D opposite, then t0, h0e and h0o with 0 stored.
-* The clock source swings at the data's levels and the driver shifts it down to the latch's clock levels.
+* The clock source swings at the data's levels and ubx_ckdrv shifts it down to the latch's clock levels.
 vcin cin 0 pwl(0 {vdd} 2n {vdd} 2.02n {vdd-0.4} 6n {vdd-0.4} 6.02n {vdd} 8n {vdd} 8.02n {vdd-0.4})
 vcin_n cin_n 0 pwl(0 {vdd-0.4} 2n {vdd-0.4} 2.02n {vdd} 6n {vdd} 6.02n {vdd-0.4} 8n {vdd-0.4} 8.02n {vdd})
-xdriver cin cin_n ck ck_n vbn vdd 0 clock_driver
+xdriver cin cin_n ck ck_n vbn vdd 0 ubx_ckdrv
 vd d 0 pwl(0 {vdd} 4n {vdd} 4.02n {vdd-0.4} 10n {vdd-0.4} 10.02n {vdd})
 vd_n d_n 0 pwl(0 {vdd-0.4} 4n {vdd-0.4} 4.02n {vdd} 10n {vdd} 10.02n {vdd-0.4})
 

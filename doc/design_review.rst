@@ -56,7 +56,7 @@ Three reviewers read the architecture before any design work and ran short schem
      - high
      - CI time was budgeted without simulation.
      - Fixed grids and counts, and every step's time measured from clean-clone runs.
-     - ``doc/ci_time.md``, renewed by every issue that adds a check.
+     - ``doc/ci_time.md``, renewed by every issue that adds a check; the block flow, the test row's rc extraction and its bench were timed on two cores when they were added.
    * - R9
      - medium
      - ngspice with an empty HOME and PDK=sky130A loads no IHP models through the kit's init file.
@@ -156,7 +156,7 @@ Building ``ubx_buf`` changed the slice from the architecture: a taller slice, a 
      - low
      - The pins sit on site centres, half a pitch off OpenROAD's default Metal2 tracks. A six-instance routing trial still routed with no violation. That trial was not kept.
      - The block flow makes Metal2 and Metal4 tracks with a 0.24 um offset.
-     - ``routed`` on ``ubx_testrow`` (pending).
+     - ``ubrix/block/tcl/floorplan.tcl``; ``routed`` on ``ubx_testrow``, whose router reaches every pin, the two converter pins off site centres among them (review B12).
 
 Second review of the architecture, rppd loads
 ---------------------------------------------
@@ -181,7 +181,7 @@ The architecture changed to rppd loads and a plain tail mirror after ``ubx_buf``
      - high
      - Every tail is referred to the VSS of ``ubx_bias``, so 10 mV of VSS drop along a row costs about 10 % of a tail.
      - Blocks strap VDD and VSS on upper metal over every slice; the prescaler and the test row are extracted with ``parasitics = "rc"``.
-     - Not built. ``ubx_prescaler`` and ``ubx_testrow`` are pending.
+     - ``ubx_testrow``: 2 um Metal5 straps over both rails, joined through via arrays at every 0.82 um, and its own row ``testrow_vss_drop`` (at most 3 mV) on its rc extraction at both corners, scaled to the corner's wire temperature and compared with a hand calculation in ``tests/test_testrow.py`` (``doc/block.md``). ``ubx_prescaler`` is pending.
    * - V3
      - high
      - ``ubx_cml2cmos`` at one unit gives 71.7 % duty at 2.5 GHz (typ) and 60.1 % at 1.5 GHz (slow).
@@ -340,8 +340,8 @@ Before ``ubx_lat_st`` was sized and drawn, one reviewer with no part in it read 
    * - X8
      - medium
      - No cell of the library can drive the latch's shifted clock.
-     - The benches carry the driver as a stated circuit (6 um pair, 44 um tail, 1 um by 4.4 um rppd loads under a shared 3 um by 0.81 um rppd).
-     - Pending row ``review:clock_driver_cell``.
+     - The library cell ``ubx_ckdrv`` (8 um pair, eight tail units, 1 um by 5.8 um rppd loads under a shared rppd of two 1 um by 0.69 um pieces) clocks ``ubx_lat_st`` in every latch bench. It replaces the stated circuit that the benches carried before (6 um pair, 44 um tail, 1 um by 4.4 um loads under a shared 3 um by 0.81 um rppd).
+     - ``doc/tables/ubx_ckdrv.md``, and the ``ckdrv_hold`` bench with its row ``ckdrv_hold_iref_low``.
    * - X9
      - low
      - A 340 uA tail is 13.6 fingers of 2 um, and a 28 um tail runs 5.5 % under its diode copy at the pair's common source.
@@ -491,3 +491,90 @@ Checked and not faults: the one-unit and four-unit duty of V3 (79.0 and 60.4 %, 
      - ``ubrix/template.py``.
 
 The review's DC figures of the supply current (197 uA typ, 159 uA slow) included the crowbar current of its trip-point inverter copy, which shared the converter's supply; the decks kept here give that copy its own supply and read 181.8 and 152.7 uA.
+
+Review of ``ubx_ckdrv`` and the test row
+-----------------------------------------
+
+Before ``ubx_ckdrv`` was sized and the test row was designed, one reviewer with no part in them read the issue, the architecture's sections on levels, bias, cells, the slice and the block, rows V2, R8, S8 and Z3, and the library as built. The reviewer ran about 50 short ngspice runs of the extracted cells and of driver variants at both corners, five OpenROAD trials of a one-row block with ``ubx_buf`` standing in for the driver, one run of the kit's DRC deck on a routed trial and several Magic extractions of its own. Its fourteen faults are B1 to B14. The driver takes the review's sizing (eight tail units, a 4 x 2 um pair, 1 x 5.8 um loads and about 125 ohm shared in two 1 x 0.69 um pieces), the row takes its order with ``ubx_bias`` in the middle, and the bench takes its rate. The OpenROAD step scripts and the placement plan writer were first tried on scratch trial plans while the review was running; the block's topology, the strap plan and the driver's sizing were chosen after its report. The review's decks stayed with its scratch runs, and each row gives the figures to repeat them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - high
+     - The clock levels declared for ``ubx_lat_st`` (vdd - 0.65 to vdd - 0.07) are wider than any driver reaches: the drawn driver gave vdd - 0.066 / vdd - 0.649 (typ) and vdd - 0.076 / vdd - 0.637 (slow).
+     - ``ubx_ckdrv`` declares its outputs with 30 mV of margin on its extracted levels (vdd - 0.053 / vdd - 0.647 typ, vdd - 0.061 / vdd - 0.658 slow), vdd - 0.615 to vdd - 0.095, and the CK levels of ``ubx_lat_st`` are the same. An ideal clock at vdd - 0.607 / vdd - 0.106 held 401.1 mV (slow) with D opposite in the review.
+     - ``logic`` on ``ubx_ckdrv`` and ``ubx_lat_st`` at both corners.
+   * - B2
+     - high
+     - The row drawer refuses a resistor row of two widths, and the shared resistor was 3 um wide against 1 um loads.
+     - The shared resistor is two 1 um pieces in parallel, which the drawer places between the loads with the CM heads together.
+     - ``drc`` and ``lvs`` on ``ubx_ckdrv``.
+   * - B3
+     - high
+     - In the reviewer's own flat Magic extraction the cells' VDD and VSS labels joined the rails at every slice and hid the drop (0.47 mV with them, 3.75 mV without, Metal1 rails only).
+     - Checked in ``signoff``'s extraction of the routed block: the netlist with the slices' supply labels removed equals the one with them, line for line, so signoff's extraction does not join them. The bench's figure is compared with a hand calculation on every run.
+     - ``tests/test_testrow.py`` (the extracted drop against the five-line ladder, within 2/3 to 3/2, which a factor of 2 either way leaves); the ``testrow`` bench prints both.
+   * - B4
+     - high
+     - The driver of ``benches/clock_driver.sp`` (eleven units) left its tail 45 mV out of saturation at the slow corner and drew 516 uA at the typical one, over the prescaler's 0.45 mA line.
+     - Eight units, a 4 x 2 um pair, 1 x 5.8 um loads and 125 ohm shared. The extracted cell draws 386 uA in the typical test row and 358 uA in the slow one.
+     - ``doc/tables/ubx_ckdrv.md``; the ``ckdrv_hold`` row.
+   * - B5
+     - high
+     - pdngen's Metal1-to-Metal5 connection builds Metal2 to Metal4 strips along each rail, which no wire can cross, and an IREF pin on the top edge shorted to VDD.
+     - One row, no net crosses a rail, and the pins sit on Metal3 at the row's ends, clear of the end slices' own Metal3, which the plan writer checks. A two-row trial with Metal4 stripes routed cleanly, but by calculation its single-cut stacks every 9.6 um (36 ohm each, against 2.4 ohm of Metal1 between two of them) add little to the rail, and it was not measured.
+     - ``routed`` and ``drc`` on ``ubx_testrow``; ``tests/test_block.py``.
+   * - B6
+     - medium
+     - The rc extraction gives the wires their 25 C resistance, which understates the slow corner's drop.
+     - The bench scales the drop by 1 + TC1 (T - 25 C), with TC1 read from the kit's parasitic wire model (1.353 at 125 C). The kit's resistor corners leave the wires' sheet resistance at its typical value.
+     - The ``testrow_vss_drop`` row at the slow corner.
+   * - B7
+     - medium
+     - ``initialize_floorplan`` snaps a core margin to whole rows and makes no row.
+     - The floorplan step makes its rows with ``odb::dbRow_create`` one margin above the die's edge.
+     - ``ubrix/block/tcl/floorplan.tcl``; ``routed`` on ``ubx_testrow``.
+   * - B8
+     - medium
+     - With no supply pins the extracted block has no VDD or VSS port, and where the label lies sets the drop (0.38 mV fed at the bias, 1.47 mV fed at one end, in the review's model).
+     - Supply pins on the Metal5 straps, and one VDD and one VSS label over ``ubx_bias``, which sits in the middle of the row.
+     - ``ubrix/block/stream.py``; the ``testrow`` bench.
+   * - B9
+     - medium
+     - ``ubx_buf`` drives the clock pins of ``ubx_lat_lv`` and the driver; at 1.5 GHz k and ql fall under 300 mV and the slow corner misses an edge.
+     - The bench runs TIN at 1 GHz and checks every CML net of the row against the 300 mV floor.
+     - The ``testrow_follows`` and ``testrow_swing`` rows.
+   * - B10
+     - medium
+     - The declared CML input levels (vdd - 0.4 to vdd) are not what the cells' outputs give, so ``logic`` never drives a cell at its neighbour's levels.
+     - The test row is the check of real connections; its bench prints each CML net's least swing.
+     - The ``testrow_swing`` row. Running the trip-margin bench of ``ubx_cml2cmos`` at the levels of ``ubx_lat_lv`` is not done yet (``signoff/pending``).
+   * - B11
+     - medium
+     - A 26 ns transient of the rc netlist took 291 s.
+     - 6 settling and 8 measured cycles at 1 GHz, each corner its own run.
+     - ``doc/ci_time.md``.
+   * - B12
+     - low
+     - Two converter pins are off site centres (``ubx_cmos2cml`` A by 0.18 um, ``ubx_cml2cmos`` Y by 0.06 um).
+     - None needed: the router reaches both.
+     - ``routed`` on ``ubx_testrow``.
+   * - B13
+     - low
+     - A 0.2 x 0.2 um pin stub broke M3.d (least area 0.144 um2).
+     - Block pins are 0.72 x 0.2 um.
+     - ``drc`` and ``routed`` on ``ubx_testrow``.
+   * - B14
+     - low
+     - VBN goes to the router, which adds a short Metal3 patch at each junction of abutted slices.
+     - Left as it is: the patches are clean in the kit's DRC and LVS.
+     - ``drc`` and ``lvs`` on ``ubx_testrow``.
+
+Row Z3 of the third round of the architecture's review asks for a slow hold bench through the real ``ubx_ckdrv`` with IREF 15 % low. That is the ``ckdrv_hold`` bench: the extracted ``ubx_lat_st`` clocked by the extracted ``ubx_ckdrv`` through ``ubx_buf``, with 42.5 uA into ``ubx_bias``, and its own row ``ckdrv_hold_iref_low`` (at least 300 mV on both outputs in hold with D opposite), met with 351.5 mV at the slow corner and 346.2 mV at the typical one (``signoff sim`` on the working tree before the block was committed). The second divider that Z3 is about is not drawn yet.

@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "latch_benches"
 IDEAL = CASES / "ideal_latch.spice"
 IDEAL_LV = CASES / "ideal_lat_lv.spice"
+CKDRV = ROOT / "cells" / "ubx_ckdrv.spice"
+HOLD = ROOT / "benches" / "ckdrv_hold.sp"
 FAULT = ROOT / "tests" / "faults" / "swing_d_equal.patch"
 CONFIG = ROOT / "signoff" / "ubrix.toml"
 STATES = headroom.STATES
@@ -45,11 +47,10 @@ def configuration():
     return tomllib.loads(CONFIG.read_text())
 
 
-def swing_deck(head, parameters=None, text=None, root=ROOT, change=None):
-    """The swing bench with our own lines after its title, where signoff puts its own, and $ROOT filled in."""
+def swing_deck(head, parameters=None, text=None, change=None):
+    """The swing bench, or another deck's `text`, with our own lines after its title, where signoff puts its own."""
     text = text if text is not None else (ROOT / "benches" / "swing.sp").read_text()
     title, _, body = text.partition("\n")
-    body = re.sub(r"\$ROOT\b", str(root), body)
     for old, new in change or []:
         assert re.search(old, body, re.MULTILINE), old
         body = re.sub(old, new, body, flags=re.MULTILINE)
@@ -64,9 +65,11 @@ def corner_head(corner, *cells):
     return [f".lib cornerMOSlv.lib {mos}", f".lib cornerRES.lib {res}", f".temp {temp}", *(f".include {cell}" for cell in cells)]
 
 
-def on_ideal_cells(folder, cells=IDEAL, text=None, root=ROOT, change=None, lv=IDEAL_LV, **values):
-    # The clock driver is a real circuit, so the ideal latches run with the kit's models too.
-    deck = swing_deck(corner_head("typ_1p20V_25C", cells, lv), IDEAL_DEFAULTS | values, text, root, change)
+def on_ideal_cells(folder, cells=IDEAL, text=None, driver=CKDRV, change=None, lv=IDEAL_LV, **values):
+    # ubx_ckdrv is a real circuit, so the ideal latches run with the kit's models too. signoff supplies every cell
+    # that a deck names, and here the includes stand in for it.
+    drivers = [driver] if driver else []
+    deck = swing_deck(corner_head("typ_1p20V_25C", cells, lv, *drivers), IDEAL_DEFAULTS | values, text, change)
     return runner.run(deck, want=SWING_FIGURES, folder=folder)
 
 
@@ -219,9 +222,17 @@ def test_missing_parameter_fails(tmp_path):
         runner.run(swing_deck(corner_head("typ_1p20V_25C", IDEAL), parameters), folder=tmp_path)
 
 
-def test_missing_clock_driver_fails(tmp_path):
+def test_missing_ckdrv_fails(tmp_path):
     with pytest.raises(runner.SimulationError):
-        on_ideal_cells(tmp_path, root=tmp_path)
+        on_ideal_cells(tmp_path, driver=None)
+
+
+def test_swing_bench_clocks_from_the_library_driver():
+    text = (ROOT / "benches" / "swing.sp").read_text()
+
+    assert re.search(r"(?m)^xdriver cin cin_n ck ck_n vbn vdd 0 ubx_ckdrv$", text)
+    assert "clock_driver" not in text
+    assert not re.search(r"(?mi)^\.include", text)
 
 
 def test_transient_too_short_for_the_windows_fails(tmp_path):
@@ -230,11 +241,14 @@ def test_transient_too_short_for_the_windows_fails(tmp_path):
 
 
 # ON THE SCHEMATIC
+SWING_CELLS = ("ubx_lat_st", "ubx_bias", "ubx_lat_lv", "ubx_ckdrv")
+
+
 @pytest.fixture(scope="module", params=list(CORNERS))
 def schematic_swing(request, tmp_path_factory):
     corner = request.param
     vdd = CORNERS[corner][2]
-    head = corner_head(corner, *(ROOT / "cells" / f"{cell}.spice" for cell in ("ubx_lat_st", "ubx_bias", "ubx_lat_lv")))
+    head = corner_head(corner, *(ROOT / "cells" / f"{cell}.spice" for cell in SWING_CELLS))
     deck = swing_deck(head, change=[(r"^\.param vdd=1\.2$", f".param vdd={vdd}")])
     return corner, vdd, runner.run(deck, want=SWING_FIGURES, folder=tmp_path_factory.mktemp(corner))
 
@@ -250,14 +264,24 @@ def test_schematic_holds_the_floor_in_every_state(schematic_swing):
     assert values["worst_mv"] == min(values["worst_st_mv"], values["worst_lv_mv"])
 
 
-def test_driver_gives_the_declared_clock_levels(schematic_swing):
-    # The logic check drives CK and CK_N at their declared levels, so they must be the driver's within 15 mV.
+def test_driver_reaches_past_the_declared_clock_levels(schematic_swing):
+    # The logic check drives CK and CK_N at their declared levels, which ubx_ckdrv's entry sets about 30 mV inside
+    # the levels that the driver reaches. So the driver must reach past each declared level, and by no more than
+    # 60 mV, or the declared levels no longer stand for it.
     corner, vdd, values = schematic_swing
     cell = next(entry for entry in configuration()["cell"] if entry["name"] == "ubx_lat_st")
     for pin in ("ck", "ck_n"):
         low, high = (fixture.evaluate(level, vdd) for level in cell["levels"][pin.upper()])
-        assert values[f"{pin}_high_drop_st_mv"] == pytest.approx(1000 * (vdd - high), abs=15), corner
-        assert values[f"{pin}_low_drop_st_mv"] == pytest.approx(1000 * (vdd - low), abs=15), corner
+        high_margin = 1000 * (vdd - high) - values[f"{pin}_high_drop_st_mv"]
+        low_margin = values[f"{pin}_low_drop_st_mv"] - 1000 * (vdd - low)
+        assert 0 < high_margin <= 60, (corner, pin, high_margin)
+        assert 0 < low_margin <= 60, (corner, pin, low_margin)
+
+
+def test_latch_and_driver_declare_the_same_clock_levels():
+    cells = {entry["name"]: entry for entry in configuration()["cell"]}
+    for pin, output in (("CK", "Y"), ("CK_N", "Y_N")):
+        assert cells["ubx_lat_st"]["levels"][pin] == cells["ubx_ckdrv"]["levels"][output]
 
 
 # SIGNOFF CONFIGURATION
@@ -269,7 +293,7 @@ def test_benches_and_fault_are_listed():
     assert benches["swing"]["deck"] == "benches/swing.sp"
     assert benches["swing"]["post"] == "python3 -m benches.neff"
     assert benches["headroom"]["command"] == "python3 -m benches.headroom"
-    assert set(benches["headroom"]["cell"]) == {"ubx_lat_st", "ubx_bias"}
+    assert set(benches["headroom"]["cell"]) == {"ubx_lat_st", "ubx_bias", "ubx_ckdrv"}
     assert faults["swing_d_equal"] == {"name": "swing_d_equal", "patch": "tests/faults/swing_d_equal.patch",
                                        "fails": "spec:swing_floor"}
     assert row("swing_floor")["figure"] == "swing.worst_mv"
@@ -282,6 +306,88 @@ def test_fault_patch_says_what_it_is_and_applies(tmp_path):
 
     assert text != (ROOT / "benches" / "swing.sp").read_text()
     assert "deliberate test bug" in text
+
+
+# HOLD WITH IREF LOW, CLOCKED FROM ubx_ckdrv
+HOLD_FIGURES = ["supply_v", "ck_low_drop_mv", "hold_q_mv", "hold_q_n_mv", "hold_least_mv", "hold_output", "states_ok",
+                "hold_mv"]
+
+
+def hold_on_ideal_cells(folder, change=None, **values):
+    head = corner_head("typ_1p20V_25C", IDEAL, CKDRV, ROOT / "cells" / "ubx_buf.spice")
+    deck = swing_deck(head, IDEAL_DEFAULTS | values, HOLD.read_text(), change)
+    return runner.run(deck, want=HOLD_FIGURES, folder=folder)
+
+
+def test_hold_deck_names_ubx_ckdrv_and_not_clock_driver():
+    text = HOLD.read_text()
+    benches = {entry["name"]: entry for entry in configuration()["bench"]}
+
+    assert re.search(r"(?m)^xdriver b b_n ck ck_n vbn vdd 0 ubx_ckdrv$", text)
+    assert re.search(r"(?m)^xbuf cin cin_n b b_n vbn vdd 0 ubx_buf$", text)
+    assert re.search(r"(?m)^xdut d d_n ck ck_n q q_n vbn vdd 0 ubx_lat_st$", text)
+    assert re.search(r"(?m)^iref vdd iref 42.5u$", text)
+    assert "clock_driver" not in text
+    assert not re.search(r"(?mi)^\.include", text)
+    assert benches["ckdrv_hold"] == {"name": "ckdrv_hold", "deck": "benches/ckdrv_hold.sp"}
+    assert row("ckdrv_hold_iref_low")["figure"] == "ckdrv_hold.hold_mv"
+    assert row("ckdrv_hold_iref_low")["min"] == 300
+    assert "corners" not in row("ckdrv_hold_iref_low")
+
+
+@pytest.mark.parametrize("ry, ryn, output", [(1000, 1100, 1), (1100, 1000, 2)])
+def test_hold_takes_the_least_of_both_outputs_either_way(tmp_path, ry, ryn, output):
+    values = hold_on_ideal_cells(tmp_path, ry=ry, ryn=ryn, ihold=400e-6, ileak=1e-6)
+
+    assert values["states_ok"] == 1
+    assert values["hold_q_mv"] == pytest.approx(ry * 0.399, abs=0.01)
+    assert values["hold_q_n_mv"] == pytest.approx(ryn * 0.399, abs=0.01)
+    assert values["hold_mv"] == pytest.approx(399, abs=0.01)
+    assert values["hold_output"] == output
+
+
+@pytest.mark.parametrize("ihold, passes", [(300.5e-6, True), (299.5e-6, False)])
+def test_hold_floor_just_past_either_way(tmp_path, ihold, passes):
+    values = hold_on_ideal_cells(tmp_path, ihold=ihold)
+
+    assert values["hold_mv"] == pytest.approx(ihold * 1e6, abs=0.01)
+    assert meets("ckdrv_hold_iref_low", values["hold_mv"]) == passes
+
+
+def test_hold_with_d_equal_reads_zero(tmp_path):
+    # D changes only when t0 starts, as in the planted fault of the swing bench
+    change = [(r"^vd d 0 .*$", "vd d 0 pwl(0 {vdd} 6n {vdd} 6.02n {vdd-0.4})"),
+              (r"^vd_n d_n 0 .*$", "vd_n d_n 0 pwl(0 {vdd-0.4} 6n {vdd-0.4} 6.02n {vdd})")]
+    values = hold_on_ideal_cells(tmp_path, change=change)
+
+    assert values["hold_least_mv"] == pytest.approx(400, abs=0.01)
+    assert values["states_ok"] == 0
+    assert values["hold_mv"] == 0
+
+
+def test_hold_of_a_latch_that_loses_its_state_reads_zero(tmp_path):
+    values = hold_on_ideal_cells(tmp_path, ihold=0, ileak=400e-6)
+
+    assert values["states_ok"] == 0
+    assert values["hold_mv"] == 0
+    assert not meets("ckdrv_hold_iref_low", values["hold_mv"])
+
+
+def test_hold_failed_measure_is_no_pass(tmp_path):
+    # a level that Q never reaches, so the measure fails and the figures that use it are not printed
+    change = [(r"^meas tran q_h0o avg v\(q\) from=11.5n to=12n$", "meas tran q_h0o when v(q)=5 cross=1")]
+    with pytest.raises(runner.RunnerError):
+        hold_on_ideal_cells(tmp_path, change=change)
+
+    output = (tmp_path / "deck.out").read_text()
+    assert re.search(r"(?m)^\s*meas\w*\s+\w+\s+q_h0o.*failed|measure\s+'?q_h0o'?\s+failed|q_h0o\s*=\s*failed", output,
+                     re.IGNORECASE)
+    assert not re.search(r"(?m)^hold_mv\s*=\s*\d", output)
+
+
+def test_hold_run_too_short_for_the_windows_fails(tmp_path):
+    with pytest.raises(runner.SimulationError, match="measure windows"):
+        hold_on_ideal_cells(tmp_path, change=[(r"^tran 2p 12n$", "tran 2p 11n")])
 
 
 # HEADROOM: STATES AND NETLIST
@@ -450,7 +556,7 @@ def test_command_refuses_bad_calls(monkeypatch, capsys, argv, environment, messa
 def schematic_files(folder, corner="typ_1p20V_25C"):
     folder.mkdir(parents=True, exist_ok=True)
     cells = folder / "cells.spice"
-    cells.write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("ubx_lat_st", "ubx_bias")))
+    cells.write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("ubx_lat_st", "ubx_bias", "ubx_ckdrv")))
     header = folder / "header.spice"
     header.write_text("\n".join(corner_head(corner) + [f".param vdd={CORNERS[corner][2]}"]) + "\n")
     return cells, header
@@ -752,7 +858,7 @@ def test_hand_form_at_n2_with_the_clock_high_at_vdd(tmp_path):
 def schematic_neff(request, tmp_path_factory):
     corner = request.param
     folder = tmp_path_factory.mktemp(f"neff_{corner}")
-    head = corner_head(corner, *(ROOT / "cells" / f"{cell}.spice" for cell in ("ubx_lat_st", "ubx_bias", "ubx_lat_lv")))
+    head = corner_head(corner, *(ROOT / "cells" / f"{cell}.spice" for cell in SWING_CELLS))
     deck = swing_deck(head, change=[(r"^\.param vdd=1\.2$", f".param vdd={CORNERS[corner][2]}")])
     runner.run(deck, want=neff.library_names(), folder=folder)
     (folder / "run.log").write_text((folder / "deck.out").read_text())

@@ -9,12 +9,13 @@ from ubrix.errors import UsageError
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "lat"
-DRIVER = ROOT / "benches" / "clock_driver.sp"  # the level-shifting clock driver that the latch benches assume
+DRIVER = ROOT / "build" / "extracted" / "ubx_ckdrv.spice"  # the clock driver of ubx_lat_st, as signoff extracts it
 RUNS = runner.RUNS / "lat_table"
 USAGE = ("usage: python -m ubrix.char.lat_table LAT.spice BUF.spice BIAS.spice TABLE.md [LAT_ST.spice] "
          "(LAT_ST.spice, the ubx_lat_st to compare with, goes with ubx_lat_lv only)")
 
 LAT_PORTS = ("D", "D_N", "CK", "CK_N", "Q", "Q_N", "VBN", "VDD", "VSS")
+DRIVER_PORTS = ("A", "A_N", "Y", "Y_N", "VBN", "VDD", "VSS")
 
 # name, CK high, D high, Q high; in the order that states.sp drives them
 STATES = (
@@ -58,7 +59,7 @@ class LatTableError(buf_table.BufTableError):
 class Latch:
     name: str
     clock: str  # template of the clock path, in BENCHES
-    driver: bool  # the clock path holds the level-shifting driver of DRIVER
+    driver: bool  # the clock path holds ubx_ckdrv, from DRIVER
     clock_source: str  # what the clock path's supply feeds, for the table
     beside: str = None  # latch whose delays and energy the table sets beside this one's
     rates: tuple = None  # GHz, divider grid in place of RATES_GHZ
@@ -104,7 +105,20 @@ def read_netlists(lat_path, buf_path, bias_path, name=None):
         if not lat.gated(net):
             raise LatTableError(f"{lat.path}: no MOS of {name} has its gate on {net}")
     buf_table.mirror_ratio(lat, bias)
+    if LATCHES[name].driver:
+        buf_table.mirror_ratio(read_driver(), bias)
     return lat, buf, bias
+
+
+def read_driver():
+    """The extracted ubx_ckdrv of DRIVER, which `make` writes with `signoff extract`."""
+    if not DRIVER.is_file():
+        raise LatTableError(f"no clock driver at {DRIVER} (make build/extracted/ubx_ckdrv.spice)")
+    cell = buf_table.read_cell(DRIVER, "ubx_ckdrv", DRIVER_PORTS)
+    for net in ("A", "A_N", "VBN"):
+        if not cell.gated(net):
+            raise LatTableError(f"{DRIVER}: no MOS of ubx_ckdrv has its gate on {net}")
+    return cell
 
 
 # FIGURES
@@ -257,11 +271,7 @@ def header(bench, corner, netlists):
     """Corner, netlists, supplies, bias and the clock path, which every bench shares."""
     lat, buf, bias = netlists
     cell = latch(netlists)
-    driver = ""
-    if cell.driver:
-        if not DRIVER.is_file():
-            raise LatTableError(f"no clock driver at {DRIVER}")
-        driver = f".include {DRIVER}"
+    driver = f".include {read_driver().path.resolve()}" if cell.driver else ""
     return fill("header.sp", cell=cell.name, bench=bench, corner=corner.name, mos=corner.mos, res=corner.res,
                 temp=corner.temp, vdd=corner.vdd, lat=lat.path.resolve(), buf=buf.path.resolve(),
                 bias=bias.path.resolve(), driver=driver, clock=fill(cell.clock))
@@ -511,9 +521,8 @@ def notes_st():
         "VBN comes from ubx_bias at IREF = 50 uA. The latches under test have their own supply, and its current "
         "is the one in the table and in the energy. The clock path follows the review of ubx_lat_st (Design review, "
         "section Review of ubx_lat_st). A data-level clock drives a ubx_buf, and the ubx_buf drives the level-shifting "
-        "CML driver of `benches/clock_driver.sp`, whose two rppd loads hang from one shared rppd. The driver is a "
-        "schematic with 2.4 fF of wiring on each of its pins, and the latches and the ubx_buf are the netlists "
-        "named above.",
+        f"CML driver ubx_ckdrv from `{shown(DRIVER)}`, whose two rppd loads hang from one shared rppd. Each pin of "
+        "the driver has 2.4 fF of wiring, and the latches and the ubx_buf are the netlists named above.",
         "",
         f"The state bench holds each of the six states for {PHASE * 1e9:g} ns, with D at vdd - 0.4 V and vdd, "
         "and checks that each state had its clock, D and stored value. In the delay bench the data-level clock "
@@ -523,7 +532,7 @@ def notes_st():
         "",
         "The divider is two latches, the second one's Q crossed to the first one's D. Its clock path takes a "
         "differential sine of 200 mV single-ended amplitude about vdd - 0.2 V, and its output pair is loaded by "
-        "the clock input of a second divider of the same kind, which is one more clock driver. The divider starts "
+        "the clock input of a second divider of the same kind, which is one more ubx_ckdrv. The divider starts "
         "with both latches' Q high. A rate passes when both output pairs cross once in every clock period and "
         f"every output keeps {FLOOR_MV:.0f} mV in each of the {MEASURED_CYCLES} output cycles after "
         f"{SETTLE_PERIODS} clock periods of settling, so a divider left near its symmetric state fails.",
@@ -571,9 +580,9 @@ def beside_section(results, beside, netlists):
         f"## {names[1]} beside {names[0]}",
         "",
         f"Both latches ran the same state and delay benches with the same ubx_buf and ubx_bias netlists, "
-        f"{names[0]} from `{shown(beside_lat.path)}` with its own clock path (a ubx_buf and the level-shifting "
-        f"driver) and {names[1]} from `{shown(lat.path)}` with the four ubx_buf. Both are sized for about 400 mV "
-        f"of single-ended swing, and their least swings over the six states of the state bench differ by "
+        f"{names[0]} from `{shown(beside_lat.path)}` with its own clock path (a ubx_buf and ubx_ckdrv from "
+        f"`{shown(DRIVER)}`) and {names[1]} from `{shown(lat.path)}` with the four ubx_buf. Both are sized for "
+        f"about 400 mV of single-ended swing, and their least swings over the six states of the state bench differ by "
         f"{100 * swing_difference(results, figures):.1f} % at most, so the delays are compared at equal swing "
         "to that accuracy. The delay bench samples Q at fixed times before each edge, so a slower latch shows "
         "less swing there. IB is the latch's own supply current. The clock path's current is measured in the "
@@ -591,9 +600,10 @@ def table(results, netlists, command, revision, changed, beside=None):
     lat, buf, bias = netlists
     cell = latch(netlists)
     against = f", beside `{shown(beside['netlists'][0].path)}`" if beside else ""
+    sources = [lat.path, buf.path, bias.path] + ([DRIVER] if cell.driver else [])
+    named = ", ".join(f"`{shown(path)}`" for path in sources[:-1]) + f" and `{shown(sources[-1])}`"
     lines = [
-        f"Generated by `python -m ubrix.char.lat_table` from `{shown(lat.path)}`, `{shown(buf.path)}` and "
-        f"`{shown(bias.path)}`{against}. Edit the benches, not this file.",
+        f"Generated by `python -m ubrix.char.lat_table` from {named}{against}. Edit the benches, not this file.",
         "",
         "| Figure | " + " | ".join(corner.name for corner in CORNERS) + " |",
         "|---|" + "---|" * len(CORNERS),

@@ -33,21 +33,21 @@ The divider is two latches, the second one's Q crossed to the first one's D. Its
 
 ## ubx_lat_lv beside ubx_lat_st
 
-Both latches ran the same state and delay benches with the same ubx_buf and ubx_bias netlists, ubx_lat_st from `build/extracted/ubx_lat_st.spice` with its own clock path (a ubx_buf and the level-shifting driver) and ubx_lat_lv from `build/extracted/ubx_lat_lv.spice` with the four ubx_buf. Both are sized for about 400 mV of single-ended swing, and their least swings over the six states of the state bench differ by 1.2 % at most, so the delays are compared at equal swing to that accuracy. The delay bench samples Q at fixed times before each edge, so a slower latch shows less swing there. IB is the latch's own supply current. The clock path's current is measured in the state bench, where the clock path drives one latch. For ubx_lat_st it is the driver's current alone, because its ubx_buf only stands in for the data-level clock that feeds the driver.
+Both latches ran the same state and delay benches with the same ubx_buf and ubx_bias netlists, ubx_lat_st from `build/extracted/ubx_lat_st.spice` with its own clock path (a ubx_buf and ubx_ckdrv from `build/extracted/ubx_ckdrv.spice`) and ubx_lat_lv from `build/extracted/ubx_lat_lv.spice` with the four ubx_buf. Both are sized for about 400 mV of single-ended swing, and their least swings over the six states of the state bench differ by 0.8 % at most, so the delays are compared at equal swing to that accuracy. The delay bench samples Q at fixed times before each edge, so a slower latch shows less swing there. IB is the latch's own supply current. The clock path's current is measured in the state bench, where the clock path drives one latch. For ubx_lat_st it is the driver's current alone, because its ubx_buf only stands in for the data-level clock that feeds the driver.
 
 | Figure | ubx_lat_st, typ_1p20V_25C | ubx_lat_lv, typ_1p20V_25C | ubx_lat_st, slow_1p08V_125C | ubx_lat_lv, slow_1p08V_125C |
 |---|---|---|---|---|
-| Least swing in the delay bench (mV) | 402.3 | 357.2 | 406.4 | 338.9 |
-| Least single-ended swing, every state (mV) | 402.2 | 400.8 | 407.2 | 412.2 |
-| CK to Q, Q rising (ps) | 76.9 | 140.2 | 88.5 | 164.1 |
-| CK to Q, Q falling (ps) | 77.1 | 140.1 | 88.6 | 163.6 |
-| D to Q, Q rising (ps) | 50.5 | 126.5 | 55.7 | 136.9 |
-| D to Q, Q falling (ps) | 50.6 | 125.8 | 55.9 | 134.8 |
-| CK-to-Q tPD, mean of Q rising and falling (ps) | 77.0 | 140.2 | 88.6 | 163.9 |
-| D-to-Q tPD, mean of Q rising and falling (ps) | 50.6 | 126.2 | 55.8 | 135.9 |
-| Latch supply current IB, greatest state (uA) | 336.4 | 319.0 | 311.7 | 302.9 |
-| Energy, VDD x IB x CK-to-Q tPD (fJ) | 31.1 | 53.7 | 29.8 | 53.6 |
-| Clock path supply current, greatest state (uA) | 515.7 | 1183.5 | 464.3 | 1109.9 |
-| Energy with the clock path, VDD x (IB + clock path) x CK-to-Q tPD (fJ) | 78.8 | 252.7 | 74.2 | 250.0 |
+| Least swing in the delay bench (mV) | 403.6 | 357.2 | 406.7 | 338.9 |
+| Least single-ended swing, every state (mV) | 403.2 | 400.8 | 408.9 | 412.2 |
+| CK to Q, Q rising (ps) | 78.4 | 140.2 | 90.9 | 164.1 |
+| CK to Q, Q falling (ps) | 78.7 | 140.1 | 91.1 | 163.6 |
+| D to Q, Q rising (ps) | 50.5 | 126.5 | 55.8 | 136.9 |
+| D to Q, Q falling (ps) | 50.7 | 125.8 | 56.1 | 134.8 |
+| CK-to-Q tPD, mean of Q rising and falling (ps) | 78.5 | 140.2 | 91.0 | 163.9 |
+| D-to-Q tPD, mean of Q rising and falling (ps) | 50.6 | 126.2 | 55.9 | 135.9 |
+| Latch supply current IB, greatest state (uA) | 337.3 | 319.0 | 313.0 | 302.9 |
+| Energy, VDD x IB x CK-to-Q tPD (fJ) | 31.8 | 53.7 | 30.8 | 53.6 |
+| Clock path supply current, greatest state (uA) | 387.3 | 1183.5 | 359.3 | 1109.9 |
+| Energy with the clock path, VDD x (IB + clock path) x CK-to-Q tPD (fJ) | 68.3 | 252.7 | 66.1 | 250.0 |
 
-This table was made by `python -m ubrix.char.lat_table build/extracted/ubx_lat_lv.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice build/tables/ubx_lat_lv.md build/extracted/ubx_lat_st.spice` at commit `7ffc3d6`.
+This table was made by `python -m ubrix.char.lat_table build/extracted/ubx_lat_lv.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice build/tables/ubx_lat_lv.md build/extracted/ubx_lat_st.spice` at commit `7bb0339` with local changes to cells, benches or ubrix.

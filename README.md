@@ -49,7 +49,7 @@ The first `make` installs the packages into `.venv` (about a minute) and lists t
 | `ubx_cmos2cml` | Y = A, CMOS in, CML pair out | layout (CML part by the row drawer, CMOS part by lclayout), LEF, CDL, Verilog (function only), measured table `doc/tables/ubx_cmos2cml.md` | Liberty, arcs, the select levels of `ubx_mux2` |
 | `ubx_testrow` | TOUT toggles on each falling edge of TIN | every row cell placed and routed in one row (`make block`), GDS, block LEF, schematic, Verilog, the `testrow` bench on its rc extraction | Liberty of its CMOS pins |
 
-Every other cell, the prescaler, the Liberty and `specify` views, the other tables, the datasheets, ten of the twelve specification rows and the planted faults of the cells not yet drawn are open. The rows `bias_swing` and `swing_floor` pass, and so do four rows of our own: the swing over 30 mismatch samples (`bias_swing_mismatch`), the disturbance of `VBN` while a neighbour toggles at 10 GHz (`vbn_disturbance`), and the duty and trip-point margin of `ubx_cml2cmos` (`cml2cmos_duty`, `cml2cmos_trip_margin`). The planted faults of both latches and of `ubx_cml2cmos` (its tail cut to one unit) are caught. The divider's rate falls far short of its rows; `doc/speed_attempts.md` records each attempt. `signoff/pending` gives every open item with its reason.
+Every other cell, the prescaler, the Liberty and `specify` views, the other tables, the datasheets, ten of the twelve specification rows and the planted faults of the cells not yet drawn are open. The rows `bias_swing` and `swing_floor` pass, and so do rows of our own: the swing over 30 mismatch samples (`bias_swing_mismatch`), the disturbance of `VBN` while a neighbour toggles at 10 GHz (`vbn_disturbance`), the duty and trip-point margin of `ubx_cml2cmos` (`cml2cmos_duty`, `cml2cmos_trip_margin`), the hold of `ubx_lat_st` clocked by `ubx_ckdrv` with IREF 15 % low (`ckdrv_hold_iref_low`), and the test row's division, CML swing and VSS drop (`testrow_follows`, `testrow_swing`, `testrow_vss_drop`). The planted faults of both latches and of `ubx_cml2cmos` (its tail cut to one unit) are caught. The divider's rate falls far short of its rows; `doc/speed_attempts.md` records each attempt. `signoff/pending` gives every open item with its reason.
 
 ## Other targets
 

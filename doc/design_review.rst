@@ -56,7 +56,7 @@ Three reviewers read the architecture before any design work and ran short schem
      - high
      - CI time was budgeted without simulation.
      - Fixed grids and counts, and every step's time measured from clean-clone runs.
-     - ``doc/ci_time.md``, renewed by every issue that adds a check; the block flow, the test row's rc extraction and its bench were timed on two cores when they were added.
+     - ``doc/ci_time.md``, renewed by every issue that adds a check; the block flow, the test row's rc extraction and its bench were timed on two cores when they were added (run H, 28 minutes in all).
    * - R9
      - medium
      - ngspice with an empty HOME and PDK=sky130A loads no IHP models through the kit's init file.
@@ -524,7 +524,7 @@ Before ``ubx_ckdrv`` was sized and the test row was designed, one reviewer with 
    * - B4
      - high
      - The driver of ``benches/clock_driver.sp`` (eleven units) left its tail 45 mV out of saturation at the slow corner and drew 516 uA at the typical one, over the prescaler's 0.45 mA line.
-     - Eight units, a 4 x 2 um pair, 1 x 5.8 um loads and 125 ohm shared. The extracted cell draws 386 uA in the typical test row and 358 uA in the slow one.
+     - Eight units, a 4 x 2 um pair, 1 x 5.8 um loads and 125 ohm shared. The extracted cell draws 386 uA in the typical test row and 358 uA in the slow one (run G of ``doc/ci_time.md``).
      - ``doc/tables/ubx_ckdrv.md``; the ``ckdrv_hold`` row.
    * - B5
      - high
@@ -577,4 +577,4 @@ Before ``ubx_ckdrv`` was sized and the test row was designed, one reviewer with 
      - Left as it is: the patches are clean in the kit's DRC and LVS.
      - ``drc`` and ``lvs`` on ``ubx_testrow``.
 
-Row Z3 of the third round of the architecture's review asks for a slow hold bench through the real ``ubx_ckdrv`` with IREF 15 % low. That is the ``ckdrv_hold`` bench: the extracted ``ubx_lat_st`` clocked by the extracted ``ubx_ckdrv`` through ``ubx_buf``, with 42.5 uA into ``ubx_bias``, and its own row ``ckdrv_hold_iref_low`` (at least 300 mV on both outputs in hold with D opposite), met with 351.5 mV at the slow corner and 346.2 mV at the typical one (``signoff sim`` on the working tree before the block was committed). The second divider that Z3 is about is not drawn yet.
+Row Z3 of the third round of the architecture's review asks for a slow hold bench through the real ``ubx_ckdrv`` with IREF 15 % low. That is the ``ckdrv_hold`` bench: the extracted ``ubx_lat_st`` clocked by the extracted ``ubx_ckdrv`` through ``ubx_buf``, with 42.5 uA into ``ubx_bias``, and its own row ``ckdrv_hold_iref_low`` (at least 300 mV on both outputs in hold with D opposite), met with 351.5 mV at the slow corner and 346.2 mV at the typical one (run G of ``doc/ci_time.md``). The second divider that Z3 is about is not drawn yet.

@@ -51,10 +51,13 @@ The drop is compared with a hand calculation in `tests/test_testrow.py`: the rai
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| TOUT follows TIN / 2 at 1 GHz | yes | yes |
-| Least CML swing (mV) | 376.2 (k_n) | 364.3 |
-| VSS drop, scaled to the corner (mV) | 0.413 | 0.459 |
-| VSS drop at 25 C wires (mV) | 0.413 | 0.339 |
-| Hand calculation (mV) | 0.329 | |
+| TOUT changes at each of 8 falling edges of TIN at 1 GHz | yes | yes |
+| Least CML swing over the measured cycles (mV) | 376.2 (k_n) | 364.3 (k_n) |
+| VSS drop, scaled to the corner's wires (mV) | 0.413 (under `xco`) | 0.459 (under `xbu`) |
+| VSS drop, wires at 25 C (mV) | 0.413 | 0.339 |
+| Hand calculation, wires at 25 C (mV) | 0.329 (at `xco`) | 0.264 (at `xco`) |
+| Tail current of `xdr` (`ubx_ckdrv`), `xst`, `xlv` (uA) | 385.6, 326.7, 306.3 | 357.7, 294.9, 295.2 |
 
-These figures come from `signoff sim` on the working tree before the commit that added the block; the closing figures of a clean run replace them.
+The figures come from run G of `doc/ci_time.md`, the signoff run of `.ci/run` on a clean clone of commit 79f36ba. At the typical corner the extracted drop is 1.25 times the hand one. The ladder puts each slice's current at its centre and evenly over its width, while the extraction has each finger's own path to the rail, and its worst finger need not lie at a slice's centre.
+
+The block is 114.24 x 15.96 um (1823.3 um2). OpenROAD routed it in 34 s on 6 threads in run G and in 40 s on 2 threads in run H, and the DRC, LVS and `routed` checks of the GDS pass there.

@@ -1,31 +1,32 @@
 # CI time
 
-CI must end within 60 minutes on a two-core machine. The figures below come from two runs of commit 4eeec35 (the six central cells less the test row) on 2026-12-21, on an 8-core machine:
+CI must end within 60 minutes on a two-core machine. The figures below come from two runs of `.ci/run` on clean clones of commit 79f36ba (seven row cells and the routed test row) on 2026-12-21, each with an empty HOME and `CI=true`, on one 8-core machine:
 
-- run E: `.ci/run` on a clean clone with an empty HOME and `CI=true`, all 8 cores;
-- run F: `make` and `make test` in the same clone after `rm -rf build`, each pinned to two cores with `taskset -c 0,1`.
+- run G: pinned to six cores with `taskset -c 2-7`;
+- run H: pinned to two cores with `taskset -c 0,1`.
 
-The install step was not repeated on two cores, because it is dominated by downloads.
+The two runs started a minute apart, so each had its own cores but shared the machine's memory and disk while both were running (run G's first 17 minutes).
 
-| Step | Run E, 8 cores | Run F, 2 cores |
+| Step | Run G, 6 cores | Run H, 2 cores |
 |---|---|---|
-| Install (apt, venv, pinned packages) | 71 s | not run |
-| `make`: layout, LEF, CDL and `signoff extract` of six cells (the rest of `make`) | 59 s | 46 s |
-| of which lclayout on the CMOS part of `ubx_cml2cmos` | 29.3 s | 20.9 s |
-| of which lclayout on the CMOS part of `ubx_cmos2cml` | 7.0 s | 4.5 s |
-| `make`: measured table of `ubx_buf` (22 ngspice runs, 4 workers) | 69 s | 107 s |
-| `make`: measured table of `ubx_lat_st` (20 runs) | 76 s | 111 s |
-| `make`: measured table of `ubx_lat_lv` (20 runs and the comparison with `ubx_lat_st`) | 116 s | 169 s |
-| `make`: measured tables of `ubx_cml2cmos` and `ubx_cmos2cml` (19 and 13 s, 21 and 13 s) | 32 s | 34 s |
-| `make` in all | 352 s | 467 s |
-| Unit tests (904) | 248 s | 183 s |
-| `signoff run`: drc | 17 s | 52 s |
-| `signoff run`: abutment | 42 s | 64 s |
-| `signoff run`: logic | 27 s | 98 s |
-| `signoff run`: spec (`bias` with 30 mismatch samples, `vbn_disturb`, `swing` with the N refit, `headroom`, `cml2cmos`) | 89 s | 167 s |
-| `signoff run`: faults (six planted faults, each a copy with its build, which runs lclayout again) | 147 s | 226 s |
-| `signoff run`: lvs, pex, lef, original, rebuilt, lock | 2 s each or less | 4 s each or less |
-| `make test` in all | 488 s | 577 s |
-| Whole run | 911 s | about 19 minutes with the install |
+| Install (apt, venv, pinned packages) | 67 s | 67 s |
+| `make`: layout, LEF, CDL and extraction of seven cells, of which lclayout on `ubx_cml2cmos` and `ubx_cmos2cml` | 31.4 s and 8.4 s | 30.8 s and 8.6 s |
+| `make`: routing of `ubx_testrow` (OpenROAD `route.tcl`, threads as cores) | 34 s | 40 s |
+| `make`: measured table of `ubx_buf` | 66 s | 139 s |
+| `make`: measured table of `ubx_ckdrv` | 30 s | 67 s |
+| `make`: measured table of `ubx_lat_st` | 89 s | 183 s |
+| `make`: measured table of `ubx_lat_lv` | 129 s | 230 s |
+| `make`: measured tables of `ubx_cml2cmos` and `ubx_cmos2cml` | 21 s and 13 s | 30 s and 20 s |
+| `make` in all | 457 s | 784 s |
+| Unit tests (1042) | 302 s | 352 s |
+| `signoff run`: drc, lvs, pex (the test row's rc extraction among them) | 15, 40, 44 s | 24, 40, 53 s |
+| `signoff run`: routed (DRC and LVS of the test row's GDS) | 16 s | 73 s |
+| `signoff run`: abutment | 82 s | 96 s |
+| `signoff run`: logic | 100 s | 172 s |
+| `signoff run`: spec (`bias` with 30 mismatch samples, `vbn_disturb`, `swing`, `headroom`, `cml2cmos`, `ckdrv_hold`, `testrow`) | 110 s | 219 s |
+| `signoff run`: faults (six planted faults, each a copy with its build) | 122 s | 263 s |
+| `signoff run`: lef, original, rebuilt, lock | 2 s each or less | 2 s each or less |
+| `make test` in all | 537 s | 837 s |
+| Whole run | 1061 s | 1688 s (28 minutes) |
 
-`signoff` runs its checks in parallel, so the per-check times overlap. The unit tests took longer in run E than in run F; why was not looked into. On two cores the run takes under a third of the 60-minute budget. The dividers, the prescaler benches and their faults will dominate later runs and must be timed again, on two cores, when they are added.
+`signoff` runs its checks in parallel, so the per-check times overlap. The test row's bench took about a minute a corner in `signoff sim` on 8 cores (two operating points and one 15 ns transient of the rc netlist, one ngspice each), and the routed DEF of run H equals run G's. On two cores the run takes under half of the 60-minute budget. The dividers, the prescaler benches and their faults will dominate later runs and must be timed again, on two cores, when they are added.

@@ -24,4 +24,4 @@ VBN comes from ubx_bias at IREF = 50 uA. The driver has its own supply, whose cu
 
 The static swing is checked by a second simulation at each corner. A lone rppd of the load's size, its body on its upper end, carries the nominal tail current, and its drop over that current is the load R. The static swing of Y over the supply current with A high times that R must lie within 10% of 1 either way.
 
-This table was made by `python -m ubrix.char.ckdrv_table build/extracted/ubx_ckdrv.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice build/extracted/ubx_lat_st.spice build/tables/ubx_ckdrv.md` at commit `7bb0339` with local changes to cells, benches or ubrix.
+This table was made by `python -m ubrix.char.ckdrv_table build/extracted/ubx_ckdrv.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice build/extracted/ubx_lat_st.spice build/tables/ubx_ckdrv.md` at commit `79f36ba`.

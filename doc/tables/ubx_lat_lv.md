@@ -50,4 +50,4 @@ Both latches ran the same state and delay benches with the same ubx_buf and ubx_
 | Clock path supply current, greatest state (uA) | 387.3 | 1183.5 | 359.3 | 1109.9 |
 | Energy with the clock path, VDD x (IB + clock path) x CK-to-Q tPD (fJ) | 68.3 | 252.7 | 66.1 | 250.0 |
 
-This table was made by `python -m ubrix.char.lat_table build/extracted/ubx_lat_lv.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice build/tables/ubx_lat_lv.md build/extracted/ubx_lat_st.spice` at commit `7bb0339` with local changes to cells, benches or ubrix.
+This table was made by `python -m ubrix.char.lat_table build/extracted/ubx_lat_lv.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice build/tables/ubx_lat_lv.md build/extracted/ubx_lat_st.spice` at commit `79f36ba`.

@@ -35,4 +35,4 @@ The divider is two latches, the second one's Q crossed to the first one's D. Its
 
 That review kept 300 mV in the schematic of this divider to 5.54 GHz (typ) and 4.29 GHz (slow), with 2.4 fF on each latch output. It also found that a ubx_buf-sized driver saves about 0.3 mA for 1.1 to 1.4 GHz of divider rate.
 
-This table was made by `python -m ubrix.char.lat_table build/extracted/ubx_lat_st.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice build/tables/ubx_lat_st.md` at commit `7bb0339` with local changes to cells, benches or ubrix.
+This table was made by `python -m ubrix.char.lat_table build/extracted/ubx_lat_st.spice build/extracted/ubx_buf.spice build/extracted/ubx_bias.spice build/tables/ubx_lat_st.md` at commit `79f36ba`.

@@ -356,6 +356,8 @@ def test_table_text(magic):
     assert all(row.count("|") == 4 for row in rows)
     assert "| Highest chain rate keeping 300 mV at stage three | 6 GHz | 6 GHz |" in rows
     assert "| Chain swing crosses 300 mV at (interpolated) | 7.60 GHz | 7.60 GHz |" in rows
+    last_row = max(index for index, line in enumerate(lines) if line.startswith("|"))
+    assert lines[last_row + 1:last_row + 3] == ["", buf_table.CHAIN_NOTE]
     assert lines[-1] == "This table was made by `python -m ubrix.char.buf_table A B C` at commit `abc1234`."
 
 

@@ -534,6 +534,13 @@ def rows(results):
     return found
 
 
+CHAIN_NOTE = (
+    "The chain is five ubx_buf driven by an ideal data-level clock (vdd - 0.4 V to vdd) with edges of 10 % of the "
+    "period. Stage three is the third of them, loaded by the fourth. Later stages are not measured and can keep "
+    "less swing, so the chain rate is not the rate of a longer chain of ubx_buf."
+)
+
+
 def commit():
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
@@ -560,6 +567,7 @@ def table(results, buf, bias, command, revision, changed):
         "|---|" + "---|" * len(CORNERS),
     ]
     lines += [f"| {label} | " + " | ".join(texts) + " |" for label, texts in rows(results)]
+    lines += ["", CHAIN_NOTE]
     where = f"commit `{revision}`" + (" with local changes to cells, benches or ubrix" if changed else "")
     lines += ["", f"This table was made by `{command}` at {where}.", ""]
     return "\n".join(lines)
